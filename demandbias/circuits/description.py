@@ -1,0 +1,157 @@
+"""The one description of a block: devices by role and size, nets, matched groups and floorplan."""
+
+from dataclasses import dataclass, field
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+@dataclass
+class Device:
+    """A transistor made of identical fingers; a stack has one gate per entry of gates, source side first."""
+
+    name: str
+    role: str
+    width: int  # nm per finger
+    lengths: tuple  # nm, one per gate
+    gates: tuple  # one net per gate
+    source: str
+    drain: str
+    fingers: int = 1
+    body: str = None
+
+
+@dataclass
+class Resistor:
+    """A string of identical straight segments in series, joined at their ends in metal."""
+
+    name: str
+    role: str
+    width: int  # nm
+    length: int  # nm per segment
+    segments: int
+    a: str
+    b: str
+    body: str = None
+
+
+@dataclass
+class Group:
+    """A matched group: one unit-finger mirror with its dummies inside its own guard ring."""
+
+    name: str
+    members: tuple
+    rail: str
+    dummies: int = 1
+    centroid: bool = True
+    ring: bool = True
+
+
+@dataclass
+class Cluster:
+    """Unmatched devices of one polarity side by side in one guard ring."""
+
+    name: str
+    members: tuple
+    rail: str
+
+
+@dataclass
+class Block:
+    name: str
+    ports: tuple
+    supply: str
+    ground: str
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    groups: list = field(default_factory=list)
+    clusters: list = field(default_factory=list)
+    floorplan: tuple = ()  # group and cluster names, left to right
+    notes: dict = field(default_factory=dict)
+
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise DescriptionError(f"{self.name} has no device {name!r}")
+
+    def dummies(self):
+        """The dummy fingers of each matched group, as devices with every terminal on the group's rail."""
+        found = []
+        for group in self.groups:
+            first = self.device(group.members[0])
+            found.append(Device(f"{group.name}_dummy", first.role, first.width, tuple(first.lengths),
+                                (group.rail,) * len(first.lengths), group.rail, group.rail, 2 * group.dummies))
+        return found
+
+    def all_devices(self):
+        return [*self.devices, *self.dummies()]
+
+    def part(self, name):
+        for part in [*self.groups, *self.clusters, *self.resistors]:
+            if part.name == name:
+                return part
+        raise DescriptionError(f"{self.name}: the floorplan names {name!r}, which is no group, cluster or resistor")
+
+    def body_of(self, device, kit):
+        if device.body:
+            return device.body
+        return self.supply if kit.device(device.role)["polarity"] == "p" else self.ground
+
+    def validate(self, kit):
+        """Refuse a description that no layout or netlist can be made from, with a message that names the fault."""
+        names = set()
+        for item in [*self.devices, *self.resistors]:
+            if item.name in names:
+                raise DescriptionError(f"{self.name}: {item.name} is declared twice")
+            names.add(item.name)
+        for device in self.devices:
+            if device.role not in kit.devices:
+                raise DescriptionError(
+                    f"{self.name}: device {device.name} has role {device.role!r}, which kit {kit.name} does not have "
+                    f"(its roles are {', '.join(sorted(kit.devices))})")
+            if not isinstance(device.fingers, int) or device.fingers < 1:
+                raise DescriptionError(f"{self.name}: device {device.name} has {device.fingers} fingers; it needs at least one")
+            if len(device.gates) != len(device.lengths) or not device.lengths:
+                raise DescriptionError(f"{self.name}: device {device.name} needs one gate net per gate length")
+            if device.width <= 0 or any(length <= 0 for length in device.lengths):
+                raise DescriptionError(f"{self.name}: device {device.name} has a size that is not positive")
+        for resistor in self.resistors:
+            if resistor.role not in getattr(kit, "resistors", {}):
+                raise DescriptionError(f"{self.name}: resistor {resistor.name} has role {resistor.role!r}, which kit {kit.name} does not have")
+            if resistor.segments < 1:
+                raise DescriptionError(f"{self.name}: resistor {resistor.name} needs at least one segment")
+        grouped = set()
+        for group in self.groups:
+            members = [self.device(name) for name in group.members]
+            first = members[0]
+            for member in members[1:]:
+                if (member.role, member.width, tuple(member.lengths), tuple(member.gates)) != (
+                        first.role, first.width, tuple(first.lengths), tuple(first.gates)):
+                    raise DescriptionError(f"{self.name}: group {group.name} mixes fingers; {member.name} differs from {first.name}")
+            for name in group.members:
+                if name in grouped:
+                    raise DescriptionError(f"{self.name}: {name} is in two groups")
+                grouped.add(name)
+        for name in [member for cluster in self.clusters for member in cluster.members]:
+            if name in grouped:
+                raise DescriptionError(f"{self.name}: {name} is both matched and in a cluster")
+            grouped.add(name)
+        placed = set()
+        for name in self.floorplan:
+            part = self.part(name)
+            placed.update(getattr(part, "members", (part.name,)))
+        missing = [item.name for item in [*self.devices, *self.resistors] if item.name not in placed]
+        if missing:
+            raise DescriptionError(f"{self.name}: the floorplan places no group or cluster holding {', '.join(missing)}")
+        for port in self.ports:
+            if not any(port in self.nets_of(item) for item in [*self.devices, *self.resistors]):
+                raise DescriptionError(f"{self.name}: port {port} reaches no device")
+        return self
+
+    @staticmethod
+    def nets_of(item):
+        if isinstance(item, Resistor):
+            return {item.a, item.b}
+        return {item.source, item.drain, *item.gates}

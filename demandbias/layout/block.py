@@ -1,0 +1,63 @@
+"""A block's layout from its description: rows left to right, channels above and below, ports labelled."""
+
+import klayout.db as kdb
+
+from ..circuits.description import Cluster, Group, Resistor
+from .drawing import Drawing, Rect
+from .mirror import draw_cluster, draw_mirror
+from .route import Channels
+
+ROW_GAP = 1500
+
+
+def _draw_part(drawing, block, part, x):
+    kit = drawing.kit
+    if isinstance(part, Group):
+        members = [block.device(name) for name in part.members]
+        first = members[0]
+        counts = {device.name: device.fingers for device in members}
+        nets = {device.name: {"source": device.source, "drain": device.drain} for device in members}
+        return draw_mirror(drawing, part.name, first.role, first.width, first.lengths, counts, nets, first.gates,
+                           part.rail, part.dummies, x, 0)
+    if isinstance(part, Cluster):
+        devices = []
+        polarity = None
+        for name in part.members:
+            device = block.device(name)
+            polarity = "n" if kit.device(device.role)["polarity"] == "p" else "p"
+            devices.append((device.name, device.role, device.width, device.lengths[0], device.fingers,
+                            {"source": device.source, "drain": device.drain, "gate": device.gates[0]}))
+        return draw_cluster(drawing, part.name, devices, part.rail, polarity, x, 0)
+    if isinstance(part, Resistor):
+        from .passives import draw_resistor
+        return draw_resistor(drawing, part, block.ground, x, 0)
+    raise TypeError(part)
+
+
+def draw_block(kit, layout, block):
+    """Draw the block as a new cell of layout; returns the drawing and its rows."""
+    drawing = Drawing(kit, layout, block.name)
+    rows, x_next = [], 0
+    for name in block.floorplan:
+        part = block.part(name)
+
+        # a dry run measures how far the part reaches left of where its first finger starts
+        scratch = kdb.Layout()
+        scratch.dbu = layout.dbu
+        trial = _draw_part(Drawing(kit, scratch, "trial"), block, part, 0)
+        x = x_next - trial.outline.x1
+        row = _draw_part(drawing, block, part, x)
+        rows.append(row)
+        x_next = row.outline.x2 + ROW_GAP
+
+    core = rows[0].outline
+    for row in rows[1:]:
+        core = core.union(row.outline)
+    channels = Channels(drawing, core, rails=(block.supply, block.ground))
+    pins = [pin for row in rows for pin in row.pins]
+    channels.route(pins, core.x2 + ROW_GAP)
+    for port in block.ports:
+        shape = channels.port_shape(port)
+        end = Rect(shape.x1, shape.y1, shape.x1 + shape.height, shape.y2)
+        drawing.port("met2", end, port)
+    return drawing, rows, channels

@@ -1,0 +1,140 @@
+"""Rows of unit fingers: the common-centroid mirror with dummies, and plain clusters of single devices."""
+
+from dataclasses import dataclass, field
+
+from .drawing import LayoutError, Rect
+from .mos import FingerShape, Pin, draw_finger
+from .ring import draw_ring
+
+DUMMY = None
+
+
+@dataclass
+class Row:
+    """Fingers drawn side by side inside one guard ring, with the pins they leave for the router."""
+
+    name: str
+    fingers: list = field(default_factory=list)  # (device name or None for a dummy, Finger)
+    pins: list = field(default_factory=list)
+    ring: object = None
+
+    @property
+    def outline(self):
+        return self.ring.well if self.ring.well is not None else self.ring.outer
+
+
+def centroid_order(counts):
+    """A row order of fingers whose halves mirror each other, so that every device's centroid is the row's centre.
+
+    counts maps device name to finger count, in the order of the description. At most one device may have an
+    odd count; its odd finger takes the centre.
+    """
+    if not counts:
+        raise LayoutError("a matched row needs at least one device")
+    for name, count in counts.items():
+        if count < 1:
+            raise LayoutError(f"device {name} has {count} fingers; a matched device needs at least one")
+    odd = [name for name, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"only one device of a common-centroid row may have an odd finger count, not {', '.join(odd)}")
+    half = {name: count // 2 for name, count in counts.items()}
+    slots = sum(half.values())
+    placed = dict.fromkeys(half, 0)
+    left = []
+    for slot in range(slots):
+        # the device that lags its even share of the half row the most goes next
+        def lag(name):
+            return half[name] * (slot + 1) / slots - placed[name]
+        name = max((name for name in half if placed[name] < half[name]), key=lag)
+        placed[name] += 1
+        left.append(name)
+    return left + odd + left[::-1]
+
+
+def _finger_row(drawing, shapes, names, nets_of, x, y):
+    fingers = []
+    for shape, name in zip(shapes, names):
+        fingers.append((name, draw_finger(drawing, shape, x, y, nets_of(name))))
+        x += shape.pitch
+    return fingers
+
+
+def _ring_around(drawing, fingers, polarity, rail):
+    kit = drawing.kit
+    extent = fingers[0][1].extent
+    for _, finger in fingers[1:]:
+        extent = extent.union(finger.extent)
+    clearance = max(kit.rule("difftap.3"), kit.rule("li.3"), kit.rule("nsdm.enc"))
+    return draw_ring(drawing, extent.grown(clearance), polarity, rail)
+
+
+def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, rail, dummies, x, y):
+    """The unit-finger mirror: every device a count of identical fingers, in common centroid, dummies at both ends.
+
+    nets maps each device to its source and drain nets. All devices share the gate nets, one per gate of the
+    stack, which metal-1 straps join across the active fingers.
+    """
+    kit = drawing.kit
+    shape = FingerShape(kit, role, width, lengths)
+    if len(gate_nets) != len(lengths):
+        raise LayoutError(f"mirror {name}: {len(lengths)} gates but {len(gate_nets)} gate nets")
+    if len(lengths) > 2:
+        raise LayoutError(f"mirror {name}: a stack of more than two gates has no route for its middle strap")
+    if dummies < 1:
+        raise LayoutError(f"mirror {name}: a matched row needs a dummy at each end")
+    order = [DUMMY] * dummies + centroid_order(counts) + [DUMMY] * dummies
+
+    def nets_of(device):
+        if device is DUMMY:
+            return {"source": rail, "drain": rail, "gates": [rail] * len(lengths)}
+        return {"source": nets[device]["source"], "drain": nets[device]["drain"], "gates": list(gate_nets)}
+
+    row = Row(name)
+    row.fingers = _finger_row(drawing, [shape] * len(order), order, nets_of, x, y)
+    active = [finger for device, finger in row.fingers if device is not DUMMY]
+
+    # gate straps across the active fingers; the source-side gate leaves downwards, the other upwards
+    middle = active[len(active) // 2]
+    for index, net in enumerate(gate_nets):
+        pads = [finger.gate_pads[index] for finger in active]
+        strap = Rect(pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2)
+        drawing.box("met1", strap, net)
+        row.pins.append(Pin(net, middle.gate_pads[index], "down" if index == 0 else "up"))
+
+    for device, finger in row.fingers:
+        if device is DUMMY:
+            pads = finger.gate_pads
+            column = Rect(pads[0].x1, pads[0].y1, pads[0].x2, pads[-1].y2)
+            drawing.box("met1", column, rail)
+            row.pins.append(Pin(rail, column, "down"))
+        source, drain = nets_of(device)["source"], nets_of(device)["drain"]
+        row.pins.append(Pin(source, finger.source_pad, "down"))
+        row.pins.append(Pin(drain, finger.drain_pad, "up"))
+
+    tap = "n" if kit.device(role)["polarity"] == "p" else "p"
+    row.ring = _ring_around(drawing, row.fingers, tap, rail)
+    row.pins += row.ring.pins
+    return row
+
+
+def draw_cluster(drawing, name, devices, rail, polarity, x, y):
+    """Single devices of one polarity side by side in one ring, each finger with its own pins.
+
+    devices is a list of (device name, role, width, length, fingers, nets) with one gate each.
+    """
+    kit = drawing.kit
+    shapes, names, nets = [], [], {}
+    for device, role, width, length, count, device_nets in devices:
+        shape = FingerShape(kit, role, width, [length])
+        shapes += [shape] * count
+        names += [device] * count
+        nets[device] = {"source": device_nets["source"], "drain": device_nets["drain"], "gates": [device_nets["gate"]]}
+    row = Row(name)
+    row.fingers = _finger_row(drawing, shapes, names, lambda device: nets[device], x, y)
+    for device, finger in row.fingers:
+        row.pins.append(Pin(nets[device]["gates"][0], finger.gate_pads[0], "up"))
+        row.pins.append(Pin(nets[device]["source"], finger.source_pad, "down"))
+        row.pins.append(Pin(nets[device]["drain"], finger.drain_pad, "up"))
+    row.ring = _ring_around(drawing, row.fingers, polarity, rail)
+    row.pins += row.ring.pins
+    return row

@@ -1,0 +1,46 @@
+"""SPICE netlists of blocks, finger by finger, dummies included."""
+
+def _um(nm):
+    return f"{nm / 1000:g}"
+
+
+def device_cards(block, kit, device):
+    model = kit.device(device.role)["model"]
+    body = block.body_of(device, kit)
+    cards = []
+    for finger in range(1, device.fingers + 1):
+        stack = len(device.lengths)
+        for index, (gate, length) in enumerate(zip(device.gates, device.lengths)):
+            source = device.source if index == 0 else f"{device.name}_{finger}_s{index}"
+            drain = device.drain if index == stack - 1 else f"{device.name}_{finger}_s{index + 1}"
+            suffix = f"_{finger}" + (chr(ord("a") + index) if stack > 1 else "")
+            cards.append(f"X{device.name}{suffix} {drain} {gate} {source} {body} {model} w={_um(device.width)} l={_um(length)}")
+    return cards
+
+
+def resistor_cards(block, kit, resistor):
+    model = kit.resistors[resistor.role]["model"]
+    body = resistor.body or block.ground
+    cards = []
+    for segment in range(1, resistor.segments + 1):
+        a = resistor.a if segment == 1 else f"{resistor.name}_{segment - 1}"
+        b = resistor.b if segment == resistor.segments else f"{resistor.name}_{segment}"
+        cards.append(f"X{resistor.name}_{segment} {a} {b} {body} {model} w={_um(resistor.width)} l={_um(resistor.length)}")
+    return cards
+
+
+def subckt(block, kit):
+    lines = [f".subckt {block.name} {' '.join(block.ports)}"]
+    for device in block.all_devices():
+        lines += device_cards(block, kit, device)
+    for resistor in block.resistors:
+        lines += resistor_cards(block, kit, resistor)
+    lines.append(f".ends {block.name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(path, blocks, kit, title):
+    text = f"* {title}\n* Written by python -m demandbias build from the block descriptions; do not edit.\n\n"
+    text += "\n".join(subckt(block, kit) if not isinstance(block, str) else block for block in blocks)
+    path.write_text(text)
+    return path

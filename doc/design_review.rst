@@ -1,0 +1,85 @@
+Design review
+=============
+
+Before any design work, the plan of the SICE tile went to reviewers who had no part in writing it and who were given only the requirements and the plan. They worked concrete cases through it by hand and with small ngspice runs of stand-in circuits, and they reported only faults that they could show with a failing case. Every finding changed the plan, and none of them eased a requirement.
+
+The table below keeps each finding with its fix and the test or run that covers it. Section numbers refer to "A 0.25-um HV-CMOS Synchronous Inversion and Charge Extraction Interface Circuit With a Single Inductor for Piezoelectric Energy Harvesting". A row whose covering test is not built yet stays open in signoff/pending under the rows named in its status, for each kit (spec:reverse_charge stands for sice_tile_sky130:spec:reverse_charge and its SG13G2 twin), so CI keeps printing it until that part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 1
+     - The state machine of section II.B got only d_pk, which is taken from abs(V_PZ), and rcd_out. It could only assume the sign of V_PZ by alternation. If the first extremum is negative, or one false d_pk arrives, the harvest closes the bridge pair that puts +V_OUT across L_S. The current then rises at 0.68 mA/us and about 1.5 uC is drawn out of C_OUT before the time-out ends it.
+     - High
+     - The tile gets a new output, vpz_pos. The state machine latches it at every d_pk and uses it to choose the bridge pair and sel_rcd.
+     - System bench run with the piezo phase inverted. Icarus cases that start from either sign, and one with a false d_pk.
+     - State machine and system bench, not built yet. Open as spec:gamma and spec:reverse_charge.
+   * - 2
+     - While the harvest charges the inductor, the isolation switch of section III.F holds the detector input about one threshold below vdd, so rcd_out is already low when the bridge closes. A harvest that stops on rcd_out low stops at once. The rcd_swapped fault then stops the harvest after 1 us with no reverse charge and goes uncaught.
+     - High
+     - The detector is enabled together with the harvest into the inductor and is armed after about 2 us. The harvest ends on the first falling edge of rcd_out after arming. The time-out is longer than the longest harvest from V_OUT = 0. A detector with swapped inputs never falls, so the time-out lets C_OUT discharge and the fault shows.
+     - Icarus cases for both polarities of rcd_out. The rcd_swapped fault entry, which must fail reverse_charge under signoff.
+     - State machine, reverse-current detector and system bench, not built yet. Open as spec:reverse_charge and faults.
+   * - 3
+     - Reverse charge grows with the square of the turn-off lateness over 14 us, so the 1% limit leaves 1.4 us. Near zero current the sensed drain moves at only 2 to 7 mV/us. A comparator that meets the 10 mV delay row is then 1 to 3 us late on the ramp. An 8 mV offset adds 1 to 3.5 us, and sampling rcd_out on the 1 MHz clock adds up to 1 us. Together that is 3 to 10% reverse charge.
+     - High
+     - We budget the detector in current rather than voltage. The trip point is placed a few millivolts below ground and counts in the mean of the offset row. The sensed switch is sized to 10 to 30 Ohm at ff_cold to steepen the ramp. The falling edge of rcd_out acts on the bridge without passing through the clock, and the current left after an early trip freewheels.
+     - The reverse_charge row at all three corners. A run outside CI with plus and minus 8 mV in series with the comparator input. A ramp form of the rcd_delay bench.
+     - Reverse-current detector (section III.D) and system bench, not built yet. Open as spec:rcd_offset, spec:rcd_delay and spec:reverse_charge.
+   * - 4
+     - A 1 MHz clock is too coarse for the hand-over from S1 and S2 to the bridge. Switching both on the same tick overlaps them and shorts C_OUT through C_PZ, which gives 2.1% reverse charge (6.5% with 40 ns of overlap). A full 1 us of dead time sends the inductor current through the body diodes, which cuts the efficiency to 39 to 43% and pulls vlp to -0.7 V. With 20 ns of dead time the figures are 0.004% and 79%.
+     - High
+     - The gate-driver model of the bench gets a break-before-make of 20 to 50 ns now. The drivers drawn in the second release must keep it.
+     - System bench with the dead time set to -50, 0, 20, 100, 300 and 1000 ns at ss_hot and ff_cold, printing reverse charge, efficiency and the lowest and highest vlp and vln.
+     - System bench, not built yet. Open as spec:reverse_charge and spec:harvest_efficiency.
+   * - 5
+     - The high-side HV NMOS has no junction towards vout. If the bridge opens while L_S still carries current, the node flies up until the PMOS junction of S1 or S2 clamps it at vmax + 0.7 V. That is 5.7 to 6.2 V on SKY130 and 3.7 to 4.0 V on SG13G2, above the oxide rating of every off gate on the node.
+     - Medium
+     - After the detector trips, the high side opens and the other low-side switch closes. The current then freewheels through M5, M6 and R_DCR, and both switches open about 0.5 ms later.
+     - The stress row. The peaks of vlp and vln at the three corners, including the time-out run of the rcd_swapped fault.
+     - State machine, power stage (section III.A) and system bench, not built yet. Open as spec:stress.
+   * - 6
+     - A flip or a harvest drives the filter output onto its diode clamp, as low as -0.8 V at ff_cold. With the source of the input PMOS at vdd, that puts 2.76 V across an oxide rated 1.95 V, or 2.22 V across 1.65 V on SG13G2. During the dead time the detector input also sees -0.7 V through its isolation switch. signoff does not judge the voltage across a device, so none of its checks would catch this.
+     - Medium
+     - The comparator gates are kept within the rating of the control devices, by a tighter clamp or by a series resistor with a second clamp. A new binding row, stress, limits the largest oxide voltage on the power devices and on both comparators' inputs to 100% of the rating.
+     - The stress row at the three corners.
+     - Peak detector (section III.C), reverse-current detector and system bench, not built yet. Open as spec:stress.
+   * - 7
+     - After a harvest, V_RECT cannot follow V_PZ below the threshold of the PMOS in the passive negative voltage converter (section III.B), so it decays slowly. The filter output then sits at -12 to -58 mV for about 2 ms. After a flip it recovers in 0.5 to 0.7 ms, and after reset nothing is blanked at all. A blanking time sized from the filter's time constant lets d_pk fire near V_PZ = 0. That wastes a flip, costs 28% of the output power and disturbs gamma.
+     - Medium
+     - A weak pull-down is placed on V_RECT. The state machine blanks d_pk for a programmable time after every pulse and after reset, longer than 8 bits of the 1 MHz timer can count. The system bench prints the number of d_pk events per SICE period, which must be n_BF + 1.
+     - Icarus blanking cases. The system bench at ss_hot with high passives, printing every d_pk outside blanking.
+     - State machine, peak detector and system bench, not built yet. Open as spec:gamma.
+   * - 8
+     - Harvesting into C_OUT at 0 V reaches only 40% efficiency and takes 62 us, which is longer than a time-out sized for V_OUT = 1.5 V. V_OUT also needs about 0.7 s of circuit time to settle.
+     - Medium
+     - The short form of the system bench presets C_OUT to the V_OUT of the analytic model. The time-out is sized from a harvest at V_OUT = 0 and is at least 250 us. The long form starts from 0 V and runs outside CI.
+     - A long-form run from 0 V that prints the efficiency of each harvest and the number of time-outs.
+     - System bench and analytic model, not built yet. Open as spec:harvest_efficiency.
+   * - 9
+     - Taken at the plan's own figures, CI needed at least 74 minutes on 2 cores. The 360 SKY130 mismatch runs each spend 5 to 7 s loading models, the mirror_double fault repeats 120 of them, and each kit has 9 system runs of up to 3 minutes.
+     - High
+     - The budget was recut to about 115 CPU minutes. Each mismatch bench is one DC sweep or one bisection per run, the short form of the system bench stays under 2 minutes a corner, both configurations run side by side, each fault copy rebuilds only its own kit, and CI prints the wall time of every step.
+     - A timed run of .ci/run on 2 cores, with the seconds of each check taken from report.json.
+     - .ci/run prints the wall time of each step now. The 2-core timing of the full plan can only be taken once the later parts exist.
+   * - 10
+     - The system bench did not fit its budget. Stand-ins of 316 to 556 extracted devices ran at 17 to 35 s per ms of circuit time with the 80 kHz clock. One SICE period then takes 9 to 17 minutes a corner, and settling V_OUT takes hours.
+     - High
+     - The CI short form starts just before the last flip of a SICE period with C_OUT preset. It covers one flip, a half period and a harvest (about 4.5 ms), and it clocks the dynamic comparator only in windows of 0.6 ms around the predicted extrema.
+     - ``signoff sim`` of the system bench at ss_hot in under 2 minutes, compared with one long-form run.
+     - System bench, not built yet. Open with the system rows (spec:gamma, spec:vpz_peak, spec:stress, spec:reverse_charge and spec:harvest_efficiency).
+   * - 11
+     - On SG13G2 at ss_hot the plan allowed V_PZ to reach 3.0 V while vmax = vddh = 2.7 V. The off PMOS of S1 and S2 then conducts 1 to 21 uA against an I_PZ of 4.8 uA and clips the last peak.
+     - Medium
+     - The largest V_PZ is set equal to the lowest vddh, which is 2.7 V on SG13G2 (V_hat 0.769 V, I_PZ 4.35 uA) and 4.5 V on SKY130. The vpz_peak row took these values before the limits were locked.
+     - The vpz_peak row.
+     - SG13G2 kit, analytic model and system bench, not built yet. Open as sice_tile_sg13g2:spec:vpz_peak.
+
+The reviewers also recomputed four budgets and found no failing case in them. These are the quiescent current (HV PMOS body leakage is about 1.2 nA per mm of width at ss_hot), the mismatch area behind the 6% row (30 to 120 um2 per unit at ff_cold), the piezo current scaling, and the 48 Ohm limit on the two transmission gates. The quiescent current is measured by the iq bench, and the mismatch area is that of the sice_bias current reference and distribution. Both exist on SKY130. The piezo scaling comes with the analytic model and the gate limit with the power stage, and neither is built yet.

@@ -1,0 +1,45 @@
+# demandbias
+
+demandbias draws matched layout primitives with klayout.db on each kit's layer map: unit-finger mirrors, interdigitated and common-centroid pairs, switch arrays, dummy rows and guard rings. From these primitives it builds the bias and sensing tile of a synchronous inversion and charge extraction (SICE) interface for piezoelectric harvesters. One Python description gives each kit's netlist and layout, on SKY130 now and on SG13G2 later.
+
+## Getting started
+
+On a fresh machine, two commands build and check the project:
+
+```
+make
+make test
+```
+
+`make` builds the tile's layouts and netlists from source. It builds SKY130 now, and will build both kits once SG13G2 exists. `make test` runs every test with pytest and then `signoff run` on each configuration.
+
+The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. They are numpy, scipy, gdstk, jinja2 and klayout (the PyPI package that provides klayout.db), with pytest for the tests. gdstk is a declared dependency that the layout code may use alongside klayout.db. To use a virtual environment, pass its interpreter to make, as CI does:
+
+```
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+make PYTHON=.venv/bin/python
+make test PYTHON=.venv/bin/python
+```
+
+## Tools
+
+The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30 and the sign-off command `signoff`. The project needs them and does not ship them.
+
+`signoff run signoff/sice_tile_sky130.toml` is the project's sign-off of the SKY130 tile. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
+
+CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python environment in .venv, builds, and runs `make test`, whose status is the result of the run. At the end it prints signoff/pending and the wall time of each step.
+
+## Repository
+
+| Folder | Contents | State |
+|---|---|---|
+| demandbias/kits | Layer maps, recognition layers and rule values of each kit | SKY130, with SG13G2 planned |
+| demandbias/layout | Layout primitives | In use |
+| demandbias/circuits | One module per block, and the tile floorplan | sice_bias on SKY130, the other blocks planned |
+| demandbias/check | Symmetry and guard-ring check | Planned |
+| demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
+| benches | ngspice decks, one set for both kits | The iq bench, the others planned |
+| signoff | Sign-off configurations, the locked limits and the open items | In use |
+| doc | Design notes and the design review | In use |
+| tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |
