@@ -19,13 +19,13 @@ def device_cards(block, kit, device):
 
 
 def resistor_cards(block, kit, resistor):
-    model = kit.resistors[resistor.role]["model"]
+    model = kit.resistors[resistor.role]["models"][resistor.width]
     body = resistor.body or block.ground
     cards = []
     for segment in range(1, resistor.segments + 1):
         a = resistor.a if segment == 1 else f"{resistor.name}_{segment - 1}"
         b = resistor.b if segment == resistor.segments else f"{resistor.name}_{segment}"
-        cards.append(f"X{resistor.name}_{segment} {a} {b} {body} {model} w={_um(resistor.width)} l={_um(resistor.length)}")
+        cards.append(f"X{resistor.name}_{segment} {a} {b} {body} {model} l={_um(resistor.length)}")
     return cards
 
 

@@ -19,12 +19,12 @@ SIZES = {
         "unit_p": {"width": 2000, "mirror": 20000, "cascode": 4000},
         "unit_n": {"width": 4000, "length": 4000},
         "ratio": 8,
-        "cascode_bias": {"width": 1000, "length": 40000},
+        "cascode_bias": {"width": 420, "length": 20000},
         "cascode_sink": {"width": 2000, "length": 4000},
         "startup": {"width": 420, "length": 4000, "count": 2},
         "inverter": {"width": 1000, "length": 500},
         "switch": {"width": 2000, "length": 500},
-        "resistor": {"width": 350, "length": 40000, "segments": 18},
+        "resistor": {"width": 690, "length": 37000, "segments": 12},
     },
 }
 
@@ -54,9 +54,10 @@ def describe(kit):
     devices.append(Device("mp_cascode_bias", p, bias["width"], (bias["length"],), ("pc",), "vdd", "pc"))
     devices.append(Device("mn_cascode_sink", n, sink["width"], (sink["length"],), ("nb",), "vss", "pc"))
 
-    # start-up: diodes in series from pg to nb, far below threshold once the loop runs
+    # start-up: diodes in series from pc to nb, far below threshold once the loop runs. They draw from the cascode
+    # bias diode, because at zero current pc sits near vdd and holds every cascode off, so pg alone could not start it
     startup = sizes["startup"]
-    chain = ["pg"] + [f"startup_{index}" for index in range(1, startup["count"])] + ["nb"]
+    chain = ["pc"] + [f"startup_{index}" for index in range(1, startup["count"])] + ["nb"]
     for index in range(startup["count"]):
         devices.append(Device(f"mn_startup_{index + 1}", n, startup["width"], (startup["length"],),
                               (chain[index],), chain[index + 1], chain[index]))

@@ -38,7 +38,7 @@ DEVICES = {
         "well": None,
         "min_w": 420,
         "min_l": 150,
-        "max_l": 100000,
+        "max_l": 20000,
     },
     "pfet_01v8": {
         "model": "sky130_fd_pr__pfet_01v8",
@@ -48,7 +48,7 @@ DEVICES = {
         "well": "nwell",
         "min_w": 420,
         "min_l": 150,
-        "max_l": 100000,
+        "max_l": 20000,
     },
 }
 
@@ -107,3 +107,25 @@ RULES = {
     "m2.5": 85,           # met2 enclosure of via1, one direction
     "m2.6": 67600,        # met2 area, nm^2
 }
+
+# High-value P+ poly resistor: urpm, poly.res (66/13) and npc make the body, licon slots the heads; rpm must
+# stay off, because it turns the device into the 300 Ohm/sq res_high_po
+LAYERS.update({"poly_res": (66, 13), "urpm": (79, 20)})
+RESISTORS = {
+    "res_xhigh_po": {
+        "models": {350: "sky130_fd_pr__res_xhigh_po_0p35", 690: "sky130_fd_pr__res_xhigh_po_0p69"},
+        "sheet_ohm": 2000,
+        "min_l": 510,
+    },
+}
+RULES.update({
+    "licon.1b": 190,      # resistor head slot width
+    "licon.1c": 2000,     # resistor head slot length
+    "licon.2c": 510,      # slot to slot gap across neighbouring bars
+    "rpm.3": 200,         # urpm enclosure of poly
+    "rpm.4": 110,         # psdm enclosure of poly
+    "rpm.5": 95,          # npc enclosure of poly
+    "urpm.1a": 1270,      # urpm width
+    "urpm.2": 840,        # urpm spacing
+    "poly.9": 480,        # poly resistor spacing to other poly, diff and tap
+})
