@@ -9,7 +9,8 @@ from . import netlist
 from .circuits import bias, tile
 from .kits import load
 from .layout.block import draw_block
-from .layout.drawing import Rect
+from .layout.contacts import via1
+from .layout.drawing import Drawing, Rect
 
 
 def intent(block, rows, kit):
@@ -43,7 +44,8 @@ def build(kit_name, out="build"):
     the_tile = tile.describe(kit)
     layout = kdb.Layout()
     layout.dbu = 0.001
-    tile_cell = layout.create_cell(the_tile.name)
+    top = Drawing(kit, layout, the_tile.name)
+    tile_cell = top.cell
     texts = []
 
     for instance, block, wiring in the_tile.blocks:
@@ -52,9 +54,15 @@ def build(kit_name, out="build"):
         (folder / "intent" / f"{block.name}.json").write_text(json.dumps(intent(block, rows, kit), indent=1) + "\n")
         tile_cell.insert(kdb.CellInstArray(drawing.cell.cell_index(), kdb.Trans()))
         for port, net in wiring.items():
-            if net in the_tile.ports:
+            if net in the_tile.ports and port == net:
                 shape = channels.port_shape(port)
                 texts.append((net, Rect(shape.x1, shape.y1, shape.x1 + shape.height, shape.y2)))
+        joins = {}
+        for port, net in wiring.items():
+            joins.setdefault(net, []).append(port)
+        for net, ports in joins.items():
+            if len(ports) > 1:
+                join_tracks(top, [channels.port_shape(port) for port in ports], net, channels.core.x1 - 2 * channels.margin)
         layout.write(str(folder / "gds" / f"{block.name}.gds"), _only(layout, drawing.cell))
 
     metal, label, pin = (kit.layer(name) for name in ("met2", "met2_label", "met2_pin"))
@@ -68,6 +76,15 @@ def build(kit_name, out="build"):
                   f"{the_tile.name} on {kit.name}")
     (folder / "bench_params.spice").write_text(bench_params(kit))
     return folder
+
+
+def join_tracks(drawing, tracks, net, x):
+    """Tie block ports that the tile puts on one net: each track runs out left to a metal-1 column at x."""
+    half = drawing.rule("via.1a") // 2 + drawing.rule("via.4a")
+    for track in tracks:
+        drawing.box("met2", Rect(x - half - drawing.rule("m2.5"), track.y1, track.x1 + track.height, track.y2), net)
+        via1(drawing, x, track.cy, net)
+    drawing.box("met1", Rect(x - half, min(track.cy for track in tracks), x + half, max(track.cy for track in tracks)), net)
 
 
 def _only(layout, cell):

@@ -56,8 +56,10 @@ def test_dummies_sit_at_both_row_ends(bias_built):
     block, rows, path = bias_built
     for row in rows:
         if row.name in ("array_p", "pair_n"):
-            assert row.fingers[0][0] is None and row.fingers[-1][0] is None
-            assert all(device is not None for device, _ in row.fingers[1:-1])
+            assert row.rows
+            for columns in row.rows:
+                assert columns[0][0] is None and columns[-1][0] is None
+                assert all(device is not None for device, _ in columns[1:-1])
 
 
 def test_centroids_of_each_group_coincide(bias_built):

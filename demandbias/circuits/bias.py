@@ -2,29 +2,29 @@
 
 from .description import Block, Cluster, Device, Group, Resistor
 
-PORTS = ("vdd", "vss", "en_rcd", "ibias_osc", "ibias_pg", "ibias_rcd_tail", "ibias_rcd_load")
+# vdd_core feeds only the reference core's PMOS, so that a bench can read the reference current; the tile ties it to vdd
+PORTS = ("vdd", "vss", "en_rcd", "ibias_osc", "ibias_pg", "ibias_rcd_tail", "ibias_rcd_load", "vdd_core")
 
-# Output branches of the distribution in unit fingers, and the voltage each is loaded at in the benches
+# Output branches: nominal current in units of the reference unit, and the voltage each is loaded at in the benches
 BRANCHES = {
-    "osc": {"port": "ibias_osc", "units": 2, "load": 0.5, "burst": False},
-    "pgen": {"port": "ibias_pg", "units": 2, "load": 0.5, "burst": False},
-    "tail": {"port": "ibias_rcd_tail", "units": 20, "load": 0.8, "burst": True},
-    "load": {"port": "ibias_rcd_load", "units": 20, "load": 0.9, "burst": True},
+    "osc": {"port": "ibias_osc", "ratio": 2, "load": 0.5, "burst": False},
+    "pgen": {"port": "ibias_pg", "ratio": 2, "load": 0.5, "burst": False},
+    "tail": {"port": "ibias_rcd_tail", "ratio": 20, "load": 0.8, "burst": True},
+    "load": {"port": "ibias_rcd_load", "ratio": 20, "load": "vdd/2", "burst": True},
 }
 CORE_UNITS = 2
+FINGERS_PER_UNIT = 1
 
 # Sizes in nm per kit
 SIZES = {
     "sky130": {
-        "unit_p": {"width": 2000, "mirror": 20000, "cascode": 4000},
+        "unit_p": {"width": 6000, "mirror": 20000, "cascode": 20000},
         "unit_n": {"width": 4000, "length": 4000},
         "ratio": 8,
-        "cascode_bias": {"width": 420, "length": 20000},
-        "cascode_sink": {"width": 2000, "length": 4000},
-        "startup": {"width": 420, "length": 4000, "count": 2},
+        "startup": {"width": 4000, "length": 500, "count": 2},
         "inverter": {"width": 1000, "length": 500},
         "switch": {"width": 2000, "length": 500},
-        "resistor": {"width": 690, "length": 37000, "segments": 12},
+        "resistor": {"width": 690, "length": 32000, "segments": 12},
     },
 }
 
@@ -36,28 +36,22 @@ def describe(kit):
     stack = (unit_p["mirror"], unit_p["cascode"])
     devices = []
 
-    # distribution array: mirror gate pg, cascode gate pc
-    def branch(name, drain, units):
-        devices.append(Device(f"mp_{name}", p, unit_p["width"], stack, ("pg", "pc"), "vdd", drain, units))
+    # distribution array: mirror gate pg; the cascodes take nb, which is 0 V at zero current, so they never block start-up
+    def branch(name, drain, units, source="vdd"):
+        devices.append(Device(f"mp_{name}", p, unit_p["width"], stack, ("pg", "nb"), source, drain, units))
 
-    branch("core_a", "nb", CORE_UNITS)
-    branch("core_b", "pg", CORE_UNITS)
+    branch("core_a", "nb", CORE_UNITS, "vdd_core")
+    branch("core_b", "pg", CORE_UNITS, "vdd_core")
     for name, spec in BRANCHES.items():
-        branch(name, f"{name}_sw" if spec["burst"] else spec["port"], spec["units"])
+        branch(name, f"{name}_sw" if spec["burst"] else spec["port"], spec["ratio"] * FINGERS_PER_UNIT)
 
     # reference core
     devices.append(Device("mn_ref", n, unit_n["width"], (unit_n["length"],), ("nb",), "vss", "nb", CORE_UNITS))
     devices.append(Device("mn_ratio", n, unit_n["width"], (unit_n["length"],), ("nb",), "nr", "pg", CORE_UNITS * sizes["ratio"]))
 
-    # cascode bias
-    bias, sink = sizes["cascode_bias"], sizes["cascode_sink"]
-    devices.append(Device("mp_cascode_bias", p, bias["width"], (bias["length"],), ("pc",), "vdd", "pc"))
-    devices.append(Device("mn_cascode_sink", n, sink["width"], (sink["length"],), ("nb",), "vss", "pc"))
-
-    # start-up: diodes in series from pc to nb, far below threshold once the loop runs. They draw from the cascode
-    # bias diode, because at zero current pc sits near vdd and holds every cascode off, so pg alone could not start it
+    # start-up: diodes in series from pg to nb, far below threshold once the loop runs
     startup = sizes["startup"]
-    chain = ["pc"] + [f"startup_{index}" for index in range(1, startup["count"])] + ["nb"]
+    chain = ["pg"] + [f"startup_{index}" for index in range(1, startup["count"])] + ["nb"]
     for index in range(startup["count"]):
         devices.append(Device(f"mn_startup_{index + 1}", n, startup["width"], (startup["length"],),
                               (chain[index],), chain[index + 1], chain[index]))
@@ -80,8 +74,8 @@ def describe(kit):
         Group("pair_n", ("mn_ref", "mn_ratio"), "vss"),
     ]
     clusters = [
-        Cluster("misc_n", ("mn_cascode_sink", "mn_enable", *[f"mn_startup_{i + 1}" for i in range(startup["count"])]), "vss"),
-        Cluster("misc_p", ("mp_cascode_bias", "mp_enable", *[f"mp_switch_{name}" for name, spec in BRANCHES.items() if spec["burst"]]), "vdd"),
+        Cluster("misc_n", ("mn_enable", *[f"mn_startup_{i + 1}" for i in range(startup["count"])]), "vss"),
+        Cluster("misc_p", ("mp_enable", *[f"mp_switch_{name}" for name, spec in BRANCHES.items() if spec["burst"]]), "vdd"),
     ]
     floorplan = ("array_p", "misc_p", "pair_n", "misc_n", "r_ref")
     return Block("sice_bias", PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan).validate(kit)

@@ -19,6 +19,7 @@ def describe(kit):
     wiring = {port: port for port in bias_block.ports}
     wiring["ibias_rcd_tail"] = "rcd_tail"
     wiring["ibias_rcd_load"] = "rcd_load"
+    wiring["vdd_core"] = "vdd"
     return Tile("sice_tile", PORTS, [("xbias", bias_block, wiring)])
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from .drawing import LayoutError, Rect
 from .mos import FingerShape, Pin, draw_finger
-from .ring import draw_ring
+from .ring import draw_ring, ring_width
 
 DUMMY = None
 
@@ -15,6 +15,7 @@ class Row:
 
     name: str
     fingers: list = field(default_factory=list)  # (device name or None for a dummy, Finger)
+    rows: list = field(default_factory=list)  # the same fingers, one list a row
     pins: list = field(default_factory=list)
     ring: object = None
 
@@ -72,47 +73,81 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     """The unit-finger mirror: every device a count of identical fingers, in common centroid, dummies at both ends.
 
     nets maps each device to its source and drain nets. All devices share the gate nets, one per gate of the
-    stack, which metal-1 straps join across the active fingers.
+    stack, which metal-1 straps join across the active fingers. A stack of two gates is drawn as two rows, the
+    source-side gate below, with a tap bar between them, so that no diffusion lies far from a tap; each finger's
+    two halves are joined in metal 1 across the bar.
     """
     kit = drawing.kit
-    shape = FingerShape(kit, role, width, lengths)
+    rule = drawing.rule
     if len(gate_nets) != len(lengths):
         raise LayoutError(f"mirror {name}: {len(lengths)} gates but {len(gate_nets)} gate nets")
     if len(lengths) > 2:
         raise LayoutError(f"mirror {name}: a stack of more than two gates has no route for its middle strap")
     if dummies < 1:
         raise LayoutError(f"mirror {name}: a matched row needs a dummy at each end")
+    shapes = [FingerShape(kit, role, width, [length]) for length in lengths]
     order = [DUMMY] * dummies + centroid_order(counts) + [DUMMY] * dummies
+    clearance = max(rule("difftap.3"), rule("li.3"), rule("nsdm.enc"))
+    implant = rule("nsdm.enc")
+    band = ring_width(kit)
+    stack = len(lengths)
 
-    def nets_of(device):
-        if device is DUMMY:
-            return {"source": rail, "drain": rail, "gates": [rail] * len(lengths)}
-        return {"source": nets[device]["source"], "drain": nets[device]["drain"], "gates": list(gate_nets)}
+    # finger numbers per device, in placement order, name the inner nodes as the netlist does
+    numbers, seen = [], {}
+    for device in order:
+        seen[device] = seen.get(device, 0) + 1
+        numbers.append(seen[device])
+
+    def nets_of(column, index):
+        device = order[column]
+        ends = (rail, rail) if device is DUMMY else (nets[device]["source"], nets[device]["drain"])
+        inner = f"{name + '_dummy' if device is DUMMY else device}_{numbers[column]}_s"
+        source = ends[0] if index == 0 else f"{inner}{index}"
+        drain = ends[1] if index == stack - 1 else f"{inner}{index + 1}"
+        return {"source": source, "drain": drain, "gates": [rail if device is DUMMY else gate_nets[index]]}
 
     row = Row(name)
-    row.fingers = _finger_row(drawing, [shape] * len(order), order, nets_of, x, y)
-    active = [finger for device, finger in row.fingers if device is not DUMMY]
+    bars, row_y = [], y
+    for index, shape in enumerate(shapes):
+        columns = [(order[column], draw_finger(drawing, shape, x + column * shape.pitch, row_y, nets_of(column, index)))
+                   for column in range(len(order))]
+        row.rows.append(columns)
+        row.fingers += columns
+        if index < stack - 1:
+            bar = row_y + shape.height + implant + clearance
+            bars.append(bar)
+            row_y = bar + band + clearance + implant
 
-    # gate straps across the active fingers; the source-side gate leaves downwards, the other upwards
-    middle = active[len(active) // 2]
-    for index, net in enumerate(gate_nets):
-        pads = [finger.gate_pads[index] for finger in active]
-        strap = Rect(pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2)
-        drawing.box("met1", strap, net)
-        row.pins.append(Pin(net, middle.gate_pads[index], "down" if index == 0 else "up"))
+    # each finger's halves joined across the tap bar
+    half = rule("via.1a") // 2 + rule("via.4a")
+    for lower, upper in zip(row.rows, row.rows[1:]):
+        for column, ((_, below), (_, above)) in enumerate(zip(lower, upper)):
+            link = Rect(below.drain_pad.cx - half, below.drain_pad.cy, below.drain_pad.cx + half, above.source_pad.cy)
+            drawing.box("met1", link, nets_of(column, 0)["drain"])
 
-    for device, finger in row.fingers:
-        if device is DUMMY:
-            pads = finger.gate_pads
-            column = Rect(pads[0].x1, pads[0].y1, pads[0].x2, pads[-1].y2)
-            drawing.box("met1", column, rail)
-            row.pins.append(Pin(rail, column, "down"))
-        source, drain = nets_of(device)["source"], nets_of(device)["drain"]
-        row.pins.append(Pin(source, finger.source_pad, "down"))
-        row.pins.append(Pin(drain, finger.drain_pad, "up"))
+    # gate straps across the active fingers; the lower row's gate leaves downwards, the upper row's upwards
+    for index, (columns, net) in enumerate(zip(row.rows, gate_nets)):
+        active = [finger for device, finger in columns if device is not DUMMY]
+        pads = [finger.gate_pads[0] for finger in active]
+        drawing.box("met1", Rect(pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2), net)
+        middle = active[len(active) // 2]
+        row.pins.append(Pin(net, middle.gate_pads[0], "down" if index == 0 else "up"))
+
+    for index, columns in enumerate(row.rows):
+        for column, (device, finger) in enumerate(columns):
+            if device is DUMMY:
+                pad = finger.gate_pads[0]
+                row.pins.append(Pin(rail, pad, "down" if index == 0 else "up"))
+            if index == 0:
+                row.pins.append(Pin(nets_of(column, 0)["source"], finger.source_pad, "down"))
+            if index == stack - 1:
+                row.pins.append(Pin(nets_of(column, index)["drain"], finger.drain_pad, "up"))
 
     tap = "n" if kit.device(role)["polarity"] == "p" else "p"
-    row.ring = _ring_around(drawing, row.fingers, tap, rail)
+    extent = row.fingers[0][1].extent
+    for _, finger in row.fingers[1:]:
+        extent = extent.union(finger.extent)
+    row.ring = draw_ring(drawing, extent.grown(clearance), tap, rail, bars)
     row.pins += row.ring.pins
     return row
 

@@ -22,11 +22,12 @@ def ring_width(kit):
     return kit.snap(kit.rule("licon.1") + 2 * kit.rule("licon.7"))
 
 
-def draw_ring(drawing, inner, polarity, net):
-    """Draw a ring just outside the rectangle inner.
+def draw_ring(drawing, inner, polarity, net, bars=()):
+    """Draw a ring just outside the rectangle inner, with optional tap bars across it between rows.
 
     polarity "n" draws an n+ tap ring in an nwell that covers the ring and all it encloses (for PMOS),
-    "p" a p+ tap ring on the substrate (for NMOS).
+    "p" a p+ tap ring on the substrate (for NMOS). bars lists the lower edge of each bar, which is as wide as
+    the ring's sides.
     """
     kit = drawing.kit
     rule = drawing.rule
@@ -38,6 +39,8 @@ def draw_ring(drawing, inner, polarity, net):
         "left": Rect(outer.x1, inner.y1, inner.x1, inner.y2),
         "right": Rect(inner.x2, inner.y1, outer.x2, inner.y2),
     }
+    for index, y in enumerate(bars):
+        sides[f"bar{index}"] = Rect(inner.x1, y, inner.x2, y + band)
     implant = "nsdm" if polarity == "n" else "psdm"
     enclosure = rule("nsdm.enc")
     ring = Ring(net, polarity, outer, inner)
@@ -46,8 +49,10 @@ def draw_ring(drawing, inner, polarity, net):
         drawing.box("li", side, net)
 
         # keep cuts off the corners, which the top and bottom bands already contact
-        if name in ("left", "right"):
+        if name in ("left", "right") or name.startswith("bar"):
             region = Rect(side.x1, side.y1 + rule("licon.2"), side.x2, side.y2 - rule("licon.2"))
+            if name.startswith("bar"):
+                region = Rect(side.x1 + rule("licon.2"), side.y1, side.x2 - rule("licon.2"), side.y2)
         else:
             region = Rect(side.x1 + rule("licon.7"), side.y1, side.x2 - rule("licon.7"), side.y2)
         cuts(drawing, "licon", region, "licon.1", "licon.2")
@@ -55,6 +60,10 @@ def draw_ring(drawing, inner, polarity, net):
     drawing.box(implant, Rect(outer.x1 - enclosure, inner.y2 - enclosure, outer.x2 + enclosure, outer.y2 + enclosure))
     drawing.box(implant, Rect(outer.x1 - enclosure, outer.y1 - enclosure, inner.x1 + enclosure, outer.y2 + enclosure))
     drawing.box(implant, Rect(inner.x2 - enclosure, outer.y1 - enclosure, outer.x2 + enclosure, outer.y2 + enclosure))
+
+    for name, side in sides.items():
+        if name.startswith("bar"):
+            drawing.box(implant, side.grown(enclosure))
 
     # metal-1 straps on the left and right bands, which also carry the rail to the routing channels
     for name in ("left", "right"):
