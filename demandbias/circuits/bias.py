@@ -18,13 +18,16 @@ FINGERS_PER_UNIT = 1
 # Sizes in nm per kit
 SIZES = {
     "sky130": {
-        "unit_p": {"width": 6000, "mirror": 20000, "cascode": 20000},
+        "unit_p": {"width": 6000, "mirror": 20000, "cascode": 600},
         "unit_n": {"width": 4000, "length": 4000},
         "ratio": 8,
-        "startup": {"width": 4000, "length": 500, "count": 2},
-        "inverter": {"width": 1000, "length": 500},
-        "switch": {"width": 2000, "length": 500},
-        "resistor": {"width": 690, "length": 32000, "segments": 12},
+        "resistor": {"width": 690, "length": 35300, "segments": 12},
+        "sense_p": {"width": 1000, "length": 20000},
+        "sense_n": {"width": 1000, "length": 20000, "count": 4},
+        "kick_inverter": {"p_width": 1000, "p_length": 4000, "n_width": 4000, "n_length": 500},
+        "kick": {"width": 2000, "length": 500},
+        "inverter": {"p_width": 840, "n_width": 420, "length": 500},
+        "switch": {"width": 4000, "length": 500},
     },
 }
 
@@ -49,17 +52,23 @@ def describe(kit):
     devices.append(Device("mn_ref", n, unit_n["width"], (unit_n["length"],), ("nb",), "vss", "nb", CORE_UNITS))
     devices.append(Device("mn_ratio", n, unit_n["width"], (unit_n["length"],), ("nb",), "nr", "pg", CORE_UNITS * sizes["ratio"]))
 
-    # start-up: diodes in series from pg to nb, far below threshold once the loop runs
-    startup = sizes["startup"]
-    chain = ["pg"] + [f"startup_{index}" for index in range(1, startup["count"])] + ["nb"]
-    for index in range(startup["count"]):
-        devices.append(Device(f"mn_startup_{index + 1}", n, startup["width"], (startup["length"],),
+    # start-up: while no current flows, sense sits at 0 V and the kick device pulls pg down. Once the core runs, a
+    # weak copy of its current lifts sense above the inverter's threshold and the kick gate goes to exactly 0 V.
+    sense_p, sense_n = sizes["sense_p"], sizes["sense_n"]
+    devices.append(Device("mp_sense", p, sense_p["width"], (sense_p["length"],), ("pg",), "vdd", "sense"))
+    chain = ["sense"] + [f"sense_{index}" for index in range(1, sense_n["count"])] + ["vss"]
+    for index in range(sense_n["count"]):
+        devices.append(Device(f"mn_sense_{index + 1}", n, sense_n["width"], (sense_n["length"],),
                               (chain[index],), chain[index + 1], chain[index]))
+    kick_inverter, kick = sizes["kick_inverter"], sizes["kick"]
+    devices.append(Device("mp_kick_inv", p, kick_inverter["p_width"], (kick_inverter["p_length"],), ("sense",), "vdd", "kick"))
+    devices.append(Device("mn_kick_inv", n, kick_inverter["n_width"], (kick_inverter["n_length"],), ("sense",), "vss", "kick"))
+    devices.append(Device("mn_kick", n, kick["width"], (kick["length"],), ("kick",), "vss", "pg"))
 
     # burst enable
     inverter, switch = sizes["inverter"], sizes["switch"]
-    devices.append(Device("mp_enable", p, inverter["width"], (inverter["length"],), ("en_rcd",), "vdd", "en_rcd_b"))
-    devices.append(Device("mn_enable", n, inverter["width"], (inverter["length"],), ("en_rcd",), "vss", "en_rcd_b"))
+    devices.append(Device("mp_enable", p, inverter["p_width"], (inverter["length"],), ("en_rcd",), "vdd", "en_rcd_b"))
+    devices.append(Device("mn_enable", n, inverter["n_width"], (inverter["length"],), ("en_rcd",), "vss", "en_rcd_b"))
     for name, spec in BRANCHES.items():
         if spec["burst"]:
             devices.append(Device(f"mp_switch_{name}", p, switch["width"], (switch["length"],), ("en_rcd_b",),
@@ -74,8 +83,9 @@ def describe(kit):
         Group("pair_n", ("mn_ref", "mn_ratio"), "vss"),
     ]
     clusters = [
-        Cluster("misc_n", ("mn_enable", *[f"mn_startup_{i + 1}" for i in range(startup["count"])]), "vss"),
-        Cluster("misc_p", ("mp_enable", *[f"mp_switch_{name}" for name, spec in BRANCHES.items() if spec["burst"]]), "vdd"),
+        Cluster("misc_n", ("mn_enable", "mn_kick_inv", "mn_kick", *[f"mn_sense_{i + 1}" for i in range(sense_n["count"])]), "vss"),
+        Cluster("misc_p", ("mp_enable", "mp_kick_inv", "mp_sense",
+                           *[f"mp_switch_{name}" for name, spec in BRANCHES.items() if spec["burst"]]), "vdd"),
     ]
     floorplan = ("array_p", "misc_p", "pair_n", "misc_n", "r_ref")
     return Block("sice_bias", PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan).validate(kit)

@@ -7,7 +7,6 @@ from .drawing import Drawing, Rect
 from .mirror import draw_cluster, draw_mirror
 from .route import Channels
 
-ROW_GAP = 1500
 
 
 def _draw_part(drawing, block, part, x):
@@ -37,6 +36,7 @@ def _draw_part(drawing, block, part, x):
 def draw_block(kit, layout, block):
     """Draw the block as a new cell of layout; returns the drawing and its rows."""
     drawing = Drawing(kit, layout, block.name)
+    gap = kit.rule("nwell.2a")
     rows, x_next = [], 0
     for name in block.floorplan:
         part = block.part(name)
@@ -48,14 +48,14 @@ def draw_block(kit, layout, block):
         x = x_next - trial.outline.x1
         row = _draw_part(drawing, block, part, x)
         rows.append(row)
-        x_next = row.outline.x2 + ROW_GAP
+        x_next = row.outline.x2 + gap
 
     core = rows[0].outline
     for row in rows[1:]:
         core = core.union(row.outline)
     channels = Channels(drawing, core, rails=(block.supply, block.ground))
     pins = [pin for row in rows for pin in row.pins]
-    channels.route(pins, core.x2 + ROW_GAP)
+    channels.route(pins, core.x2 + gap)
     for port in block.ports:
         shape = channels.port_shape(port)
         end = Rect(shape.x1, shape.y1, shape.x1 + shape.height, shape.y2)

@@ -7,11 +7,17 @@ from .drawing import LayoutError, Rect
 class Channels:
     """Track plan for the channels above and below a core, drawn once every pin is known."""
 
-    def __init__(self, drawing, core, rails=(), track=300, rail_track=600, space=200, margin=1000):
+    def __init__(self, drawing, core, rails=()):
         self.drawing = drawing
         self.core = core
         self.rails = set(rails)
-        self.track, self.rail_track, self.space, self.margin = track, rail_track, space, margin
+        rule = drawing.rule
+
+        # a signal track is exactly a via's metal-2 landing; rails are twice as wide
+        self.track = rule("via.1a") + 2 * rule("m2.4")
+        self.rail_track = 2 * self.track
+        self.space = rule("m2.2")
+        self.margin = 2 * (rule("via.1a") + 2 * rule("via.5a"))
         self.tracks = {"up": {}, "down": {}}
 
     def width(self, net):

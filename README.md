@@ -13,7 +13,7 @@ make test
 
 `make` builds the tile's layouts and netlists from source. It builds SKY130 now, and will build both kits once SG13G2 exists. `make test` runs every test with pytest and then `signoff run` on each configuration.
 
-The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. They are numpy, scipy, gdstk, jinja2 and klayout (the PyPI package that provides klayout.db), with pytest for the tests. gdstk is a declared dependency that the layout code may use alongside klayout.db. To use a virtual environment, pass its interpreter to make, as CI does:
+The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. The layout code draws with klayout.db (the PyPI package klayout). The test extra adds pytest, gdstk and scipy: the tests read the GDS back with gdstk and take physical constants from scipy. To use a virtual environment, pass its interpreter to make, as CI does:
 
 ```
 python3 -m venv .venv
@@ -36,7 +36,8 @@ CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python env
 |---|---|---|
 | demandbias/kits | Layer maps, recognition layers and rule values of each kit | SKY130, with SG13G2 planned |
 | demandbias/layout | Layout primitives | In use |
-| demandbias/circuits | One module per block, and the tile floorplan | sice_bias on SKY130, the other blocks planned |
+| demandbias/circuits | One module per block, and the tile floorplan | sice_bias and sice_tile on SKY130, the other blocks planned |
+| demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
 | benches | ngspice decks, one set for both kits | The iq bench, the others planned |
