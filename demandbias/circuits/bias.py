@@ -24,7 +24,7 @@ SIZES = {
         "resistor": {"width": 690, "length": 35300, "segments": 12},
         "sense_p": {"width": 1000, "length": 20000},
         "sense_n": {"width": 1000, "length": 20000, "count": 4},
-        "kick_inverter": {"p_width": 1000, "p_length": 4000, "n_width": 4000, "n_length": 500},
+        "kick_inverter": {"p_width": 4000, "p_length": 500, "n_width": 1000, "n_length": 1000},
         "kick": {"width": 2000, "length": 500},
         "inverter": {"p_width": 840, "n_width": 420, "length": 500},
         "switch": {"width": 4000, "length": 500},
