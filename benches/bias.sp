@@ -9,6 +9,10 @@ Vpgen ibias_pg 0 {v_pgen_load}
 Vtail ibias_rcd_tail 0 {v_tail_load}
 Vload ibias_rcd_load 0 {v_load_load}
 
+* ngspice's first Newton steps found a false point at -0.9 V on pg in one mismatch sample, so we start it near
+* the operating point. The post script still refuses a core current far from the design value.
+.nodeset v(xdut.pg)={vdd-1.0} v(xdut.nb)=0.45
+
 .control
 op
 let core_na = 1e9 * i(vcore)

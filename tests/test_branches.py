@@ -45,6 +45,11 @@ def test_low_reference_reads_as_high_branches():
     assert value == pytest.approx(100.0)
 
 
+def test_unit_current_at_both_ends_of_its_range():
+    assert figure(log(core=20.0, osc=10.0, pgen=10.0, tail=100.0, load=100.0))[0] == pytest.approx(0.0)
+    assert figure(log(core=400.0, osc=200.0, pgen=200.0, tail=2000.0, load=2000.0))[0] == pytest.approx(0.0)
+
+
 def test_doubled_branch_reads_as_plus_one_hundred():
     value, lines = figure(log(pgen=100.0))
     assert value == pytest.approx(100.0)
@@ -55,7 +60,9 @@ def test_doubled_branch_reads_as_plus_one_hundred():
     (LOG.replace("tail_na = 500.0", ""), "no tail_na"),
     (LOG.replace("500.0", "abc", 1), "not a number"),
     (LOG + "osc_na = 51\n", "printed twice"),
-    (log(core=0.0), "reference is not running"),
+    (log(core=0.0), "not the reference's"),
+    (log(core=19.9), "outside 5 to 100"),
+    (log(core=400.1), "outside 5 to 100"),
     ("", "no core_na"),
 ])
 def test_missing_or_garbled_log_fails(text, message):

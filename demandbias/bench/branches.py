@@ -39,9 +39,11 @@ def read_currents(text):
 
 
 def errors(currents, ratios, core_units):
-    if currents["core"] <= 0:
-        raise BenchError(f"the reference core carries {currents['core']} nA, so the reference is not running")
     unit = currents["core"] / core_units
+    low, high = bias.UNIT_RANGE_NA
+    if not low <= unit <= high:
+        raise BenchError(f"the reference unit carries {unit:.4g} nA, outside {low} to {high} nA, "
+                         "so the operating point is not the reference's")
     return {name: 100.0 * (currents[name] / (ratio * unit) - 1.0) for name, ratio in ratios.items()}
 
 
