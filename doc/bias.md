@@ -32,10 +32,54 @@ The array is one unit-finger mirror of 48 fingers plus a dummy finger at each en
 
 ## Results
 
-Figures after Magic's RC extraction, from `signoff run signoff/sice_tile_sky130.toml` on 2026-12-20:
+Every figure below is after Magic's RC extraction of the layout. The three corners of the specification come from `signoff run signoff/sice_tile_sky130.toml` on 2026-12-20 (SIGNOFF OPEN, with drc, lvs, pex, faults and these rows passing). Mismatch uses 40 fixed seeds at each corner, and the figure of a sample is the signed error of the branch farthest from its nominal share of the reference unit, which is I(vdd_core) / 4.
 
 | Row | Limit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|---|
-| iq (sice_tile, en_rcd low) | at most 500 nA | 200.0 nA | 204.7 nA | 188.4 nA | 295 nA (59%) |
+| iq (sice_tile, en_rcd low) | at most 500 nA | 200.0 nA | 204.9 nA | 188.4 nA | 295 nA |
+| bias_mismatch, mean - 3 sigma | at least -6% | -3.10% | -2.69% | -3.89% | 2.11% |
+| bias_mismatch, mean + 3 sigma | at most 6% | +1.93% | +1.74% | +2.44% | 3.56% |
+| startup (own row) | at most 1000 us | 7.5 us | 6.7 us | 7.7 us | 992 us |
+| ref_drift (stretch) | at most 500 ppm/C | 3298 | 3354 | 3248 | missed, PTAT by design |
 
-DRC (KLayout full deck and Magic's full rules), LVS and RC extraction pass for sice_bias and sice_tile in the same run.
+The mismatch samples in the same run give these means and spreads. The worst branch is one of the two-unit branches in 29 or 30 of the 40 samples at each corner, as expected from their smaller gate area.
+
+| Corner | Mean | Sigma | Worst branch (osc / pgen / tail / load) | Core current |
+|---|---|---|---|---|
+| tt | -0.58% | 0.84% | 13 / 17 / 4 / 6 | 98.0 to 103.1 nA |
+| ss_hot | -0.47% | 0.74% | 13 / 16 / 5 / 6 | 100.5 to 105.1 nA |
+| ff_cold | -0.73% | 1.05% | 13 / 17 / 4 / 6 | 91.9 to 97.9 nA |
+
+The mean error of about -0.6% is the systematic part. All four outputs sit slightly low against the core, and the burst branches also lose a little across their series switch.
+
+The mirror_double fault (tests/faults/mirror_double.patch) gives osc twice its fingers and is caught in the same run: bias_mismatch reads +95 to +104% at every corner.
+
+`tests/test_branch_hand.py` checks the figure against a second simulation. It extracts sice_bias with `signoff extract`, runs the bias bench and a plain `.op` of the same netlist at seed 3, and recomputes the worst branch error by hand from the listing's source currents. The two agree within 0.1 percentage point, and a swapped sign or a doubled ratio would not.
+
+## Crossings
+
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_sky130.toml BENCH --corner CORNER` on 2026-12-20, for the bias (40 samples), iq and startup benches, on the extracted netlists. The corners are the project's own, in the configuration:
+
+| Corner | Process, temperature, vdd, passives | iq | bias_mismatch (mean - 3 sigma, mean + 3 sigma) | startup |
+|---|---|---|---|---|
+| ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.99%, +2.63% | 14.5 us |
+| ff_hot_low | ff, 85 C, 1.62 V, low | 279.6 nA | -2.65%, +1.63% | 6.4 us |
+| ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -3.10%, +1.95% | 7.4 us |
+| ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -3.09%, +1.90% | 7.3 us |
+
+Every row holds at every crossing, and the reference starts from zero current at each. ss_cold is where the first start-up failed (see below), so it keeps the row x_ss_cold_startup in CI.
+
+## Design history
+
+| Attempt | Change | Outcome |
+|---|---|---|
+| 1 | Cascode gates on a separate bias pc (a weak PMOS diode fed by an NMOS copy of nb); two NMOS diodes from pg to nb as start-up | Mismatch met in the schematic (ff_cold -2.9%, +3.4%), but no start-up at ss, -40 C, 1.62 V: pc sat near vdd at zero current and held every cascode off |
+| 2 | Cascode gates on nb, which removes pc and its 50 nA branch | Mismatch unchanged, headroom met everywhere, still no start at ss_cold. The diode chain would have to pass nA at 0.3 to 0.5 V there and under 1.4 nA at 0.65 V at ff, 85 C, 1.98 V, and no chain does both |
+| 3 | Self-disabling kick start-up | Starts everywhere in the schematic. After extraction, the first kick inverter (strong NMOS, threshold near 0.45 V) did not start at tt, because sense coupled up to 0.6 V during the supply ramp and switched the kick off before the core ran |
+| 4 | Balanced kick inverter (PMOS 4/0.5, NMOS 1/1), threshold near vdd/2 | Starts at all seven corners in 6 to 15 us after extraction |
+
+Two layout and bench problems came up on the way. The first array drew each unit as one 21 um strip with both gates, which broke the kit's latch-up rule (p-diffusion within 15 um of an n-tap) in its middle, so the mirror and cascode rows are now separate with a tap bar between them. At ff_rhigh one mismatch sample of the bias bench converged to a false operating point with pg at -0.9 V and 9 uA in the core; with a nodeset near the operating point the same sample converges to 86 nA. The bench now carries that nodeset, and the post script refuses a unit current outside 5 to 100 nA, so a false point fails its run instead of passing as a number.
+
+## CI time
+
+In the same run on this 8-core machine, the spec check took 119 s and the faults check 78 s of wall time, and the whole `signoff run` took 199 s wall and 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
