@@ -3,6 +3,7 @@
 from dataclasses import dataclass, field
 
 from .drawing import LayoutError, Rect
+from .dummy import draw_dummy, dummy_nets
 from .mos import FingerShape, Pin, draw_finger
 from .ring import draw_ring, ring_width
 
@@ -98,19 +99,29 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
         seen[device] = seen.get(device, 0) + 1
         numbers.append(seen[device])
 
+    def inner(column):
+        return f"{name + '_dummy' if order[column] is DUMMY else order[column]}_{numbers[column]}_s"
+
     def nets_of(column, index):
         device = order[column]
-        ends = (rail, rail) if device is DUMMY else (nets[device]["source"], nets[device]["drain"])
-        inner = f"{name + '_dummy' if device is DUMMY else device}_{numbers[column]}_s"
-        source = ends[0] if index == 0 else f"{inner}{index}"
-        drain = ends[1] if index == stack - 1 else f"{inner}{index + 1}"
-        return {"source": source, "drain": drain, "gates": [rail if device is DUMMY else gate_nets[index]]}
+        if device is DUMMY:
+            return dummy_nets(rail, index, stack, inner(column))
+        source = nets[device]["source"] if index == 0 else f"{inner(column)}{index}"
+        drain = nets[device]["drain"] if index == stack - 1 else f"{inner(column)}{index + 1}"
+        return {"source": source, "drain": drain, "gates": [gate_nets[index]]}
 
     row = Row(name)
     bars, row_y = [], y
     for index, shape in enumerate(shapes):
-        columns = [(order[column], draw_finger(drawing, shape, x + column * shape.pitch, row_y, nets_of(column, index)))
-                   for column in range(len(order))]
+        columns = []
+        for column, device in enumerate(order):
+            x_column = x + column * shape.pitch
+            if device is DUMMY:
+                finger, pins = draw_dummy(drawing, shape, x_column, row_y, rail, index, stack, inner(column))
+                row.pins += pins
+            else:
+                finger = draw_finger(drawing, shape, x_column, row_y, nets_of(column, index))
+            columns.append((device, finger))
         row.rows.append(columns)
         row.fingers += columns
         if index < stack - 1:
@@ -136,8 +147,7 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     for index, columns in enumerate(row.rows):
         for column, (device, finger) in enumerate(columns):
             if device is DUMMY:
-                pad = finger.gate_pads[0]
-                row.pins.append(Pin(rail, pad, "down" if index == 0 else "up"))
+                continue
             if index == 0:
                 row.pins.append(Pin(nets_of(column, 0)["source"], finger.source_pad, "down"))
             if index == stack - 1:
