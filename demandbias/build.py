@@ -43,7 +43,7 @@ def build(kit_name, out="build"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     the_tile = tile.describe(kit)
     layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout.dbu = kit.dbu
     top = Drawing(kit, layout, the_tile.name)
     tile_cell = top.cell
     texts = []

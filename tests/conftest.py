@@ -16,7 +16,7 @@ def bias_built(sky130, tmp_path_factory):
     """The bias block drawn once, written to GDS and read back, with its netlist."""
     block = bias.describe(sky130)
     layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout.dbu = sky130.dbu
     drawing, rows, channels = draw_block(sky130, layout, block)
     path = tmp_path_factory.mktemp("bias") / "sice_bias.gds"
     layout.write(str(path))

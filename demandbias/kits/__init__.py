@@ -14,6 +14,7 @@ class Kit:
         self.name = module.NAME
         self.signoff_kit = module.SIGNOFF_KIT
         self.grid = module.GRID
+        self.dbu = module.DBU_UM
         self.layers = dict(module.LAYERS)
         self.devices = dict(module.DEVICES)
         self.resistors = dict(getattr(module, "RESISTORS", {}))

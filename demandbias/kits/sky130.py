@@ -2,7 +2,7 @@
 
 NAME = "sky130"
 SIGNOFF_KIT = "sky130"
-DBU_NM = 1
+DBU_UM = 0.001
 GRID = 5
 
 # GDS layer, datatype

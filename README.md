@@ -26,7 +26,7 @@ make test PYTHON=.venv/bin/python
 
 The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30 and the sign-off command `signoff`. The project needs them and does not ship them.
 
-`signoff run signoff/sice_tile_sky130.toml` is the project's sign-off of the SKY130 tile. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
+`signoff run signoff/sice_tile_sky130.toml` is the project's sign-off of the SKY130 tile. The configuration also holds the project's own crossing corners (slow and cold, fast and hot at low supply, and the passives against the transistors), which only the project's own rows use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
 
 CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python environment in .venv, builds, and runs `make test`, whose status is the result of the run. At the end it prints signoff/pending and the wall time of each step.
 
@@ -40,7 +40,7 @@ CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python env
 | demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
-| benches | ngspice decks, one set for both kits | The iq bench, the others planned |
+| benches | ngspice decks, one set for both kits | iq on the tile, and bias, drift and startup on the bias block; the others planned |
 | signoff | Sign-off configurations, the locked limits and the open items | In use |
 | doc | Design notes and the design review | In use |
 | tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |
