@@ -1,5 +1,6 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -27,7 +28,7 @@ CORE_UNITS = 4
 @pytest.fixture(scope="module")
 def extracted():
     """The layout's extracted netlist of sice_bias, as the sign-off extraction writes it from the current build."""
-    subprocess.run(["make", "sky130", "PYTHON=python3"], cwd=ROOT, check=True, capture_output=True)
+    subprocess.run(["make", "sky130", f"PYTHON={sys.executable}"], cwd=ROOT, check=True, capture_output=True)
     done = subprocess.run(["signoff", "extract", "signoff/sice_tile_sky130.toml", "sice_bias"], cwd=ROOT,
                           capture_output=True, text=True)
     path = ROOT / "build/extracted/sice_bias.spice"

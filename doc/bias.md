@@ -83,3 +83,5 @@ Two layout and bench problems came up on the way. The first array drew each unit
 ## CI time
 
 In the same run on this 8-core machine, the spec check took 119 s and the faults check 78 s of wall time, and the whole `signoff run` took 199 s wall and 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
+
+A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on 2026-12-20, took 10 min 35 s: 34 s for the Python environment, 1 s to build, 41 s for pytest, and the rest for `signoff run`, whose spec check took 321 s and faults check 235 s. That leaves about 49 minutes of the hour for the blocks still to come.
