@@ -61,13 +61,16 @@ def _finger_row(drawing, shapes, names, nets_of, x, y):
     return fingers
 
 
-def _ring_around(drawing, fingers, polarity, rail):
-    kit = drawing.kit
+def _clearance(kit):
+    """Space between the fingers' outline (implant and poly heads included) and the inside of their ring."""
+    return max(kit.rule("difftap.3"), kit.rule("li.3"), kit.rule("nsdm.enc"))
+
+
+def _ring_around(drawing, fingers, polarity, rail, bars=()):
     extent = fingers[0][1].extent
     for _, finger in fingers[1:]:
         extent = extent.union(finger.extent)
-    clearance = max(kit.rule("difftap.3"), kit.rule("li.3"), kit.rule("nsdm.enc"))
-    return draw_ring(drawing, extent.grown(clearance), polarity, rail)
+    return draw_ring(drawing, extent.grown(_clearance(drawing.kit)), polarity, rail, bars)
 
 
 def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, rail, dummies, x, y):
@@ -88,7 +91,7 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
         raise LayoutError(f"mirror {name}: a matched row needs a dummy at each end")
     shapes = [FingerShape(kit, role, width, [length]) for length in lengths]
     order = [DUMMY] * dummies + centroid_order(counts) + [DUMMY] * dummies
-    clearance = max(rule("difftap.3"), rule("li.3"), rule("nsdm.enc"))
+    clearance = _clearance(kit)
     implant = rule("nsdm.enc")
     band = ring_width(kit)
     stack = len(lengths)
@@ -154,10 +157,7 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
                 row.pins.append(Pin(nets_of(column, index)["drain"], finger.drain_pad, "up"))
 
     tap = "n" if kit.device(role)["polarity"] == "p" else "p"
-    extent = row.fingers[0][1].extent
-    for _, finger in row.fingers[1:]:
-        extent = extent.union(finger.extent)
-    row.ring = draw_ring(drawing, extent.grown(clearance), tap, rail, bars)
+    row.ring = _ring_around(drawing, row.fingers, tap, rail, bars)
     row.pins += row.ring.pins
     return row
 
