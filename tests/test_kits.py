@@ -23,6 +23,7 @@ def test_unknown_rule_and_role(sky130):
 
 
 def test_rule_values_sit_on_the_grid(sky130):
+    areas = ("li.6", "m1.6", "m2.6")
     for name, value in sky130.rules.items():
-        if not name.endswith((".6",)) and name not in ("li.6", "m1.6", "m2.6"):
+        if name not in areas:
             assert value % sky130.grid == 0, name

@@ -13,10 +13,10 @@ BRANCHES = {
     "load": {"port": "ibias_rcd_load", "ratio": 20, "load": "vdd/2", "burst": True},
 }
 CORE_UNITS = 2
+FINGERS_PER_UNIT = 1
 
 # A unit current outside this range, in nA, is not an operating point of the reference at any corner
 UNIT_RANGE_NA = (5, 100)
-FINGERS_PER_UNIT = 1
 
 # Sizes in nm per kit
 SIZES = {

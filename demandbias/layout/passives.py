@@ -30,7 +30,7 @@ def draw_resistor(drawing, resistor, ground, x, y):
     slot, slot_length, end = rule("licon.1b"), rule("licon.1c"), rule("li.5")
     head = slot_length + end
 
-    # the PCell's own gap clears poly.2, li.3 and the slot rule at every width
+    # bar gap: poly and li spacing, the facing head slots, and the resistor's spacing to other poly
     gap = max(rule("poly.2"), rule("li.3"), rule("licon.2c") - (width - slot), rule("poly.9"))
     pitch = width + gap
     string = String(resistor.name)
