@@ -69,6 +69,8 @@ The crossings were run once outside CI with `signoff sim signoff/sice_tile_sky13
 
 Every row holds at every crossing, and the reference starts from zero current at each. ss_cold is where the first start-up failed (see below), so it keeps the row x_ss_cold_startup in CI.
 
+The start-up was also run over mismatch, outside CI, with `signoff sim signoff/sice_tile_sky130.toml startup --corner CORNER --samples 20` at all seven corners on 2026-12-20. Every sample started, in 6.3 to 8.9 us at six corners and 12.5 to 21.6 us at ss_cold. One ff_cold sample first failed to run at all, because ngspice's first Newton steps of the operating point (which sets the bench's target current) overflowed in the poly resistor's voltage term. The bench now goes straight to gmin stepping for its operating point, and all 20 samples run.
+
 ## Design history
 
 | Attempt | Change | Outcome |
