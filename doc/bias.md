@@ -39,7 +39,7 @@ Every figure below is after Magic's RC extraction of the layout. The three corne
 | iq (sice_tile, en_rcd low) | at most 500 nA | 200.0 nA | 204.9 nA | 188.4 nA | 295 nA |
 | bias_mismatch, mean - 3 sigma | at least -6% | -3.10% | -2.69% | -3.89% | 2.11% |
 | bias_mismatch, mean + 3 sigma | at most 6% | +1.93% | +1.74% | +2.44% | 3.56% |
-| startup (own row) | at most 1000 us | 7.5 us | 6.7 us | 7.7 us | 992 us |
+| startup (own row) | at most 1000 us | 7.5 us | 6.7 us | 8.5 us | 991 us |
 | ref_drift (stretch) | at most 500 ppm/C | 3298 | 3354 | 3248 | missed, PTAT by design |
 
 The mismatch samples in the same run give these means and spreads. The worst branch is one of the two-unit branches in 29 or 30 of the 40 samples at each corner, as expected from their smaller gate area.
@@ -84,6 +84,6 @@ Two layout and bench problems came up on the way. The first array drew each unit
 
 ## CI time
 
-In the same run on this 8-core machine, the spec check took 119 s and the faults check 78 s of wall time, and the whole `signoff run` took 199 s wall and 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
+In the same run on this 8-core machine, the spec check took 134 s and the faults check 85 s of wall time, and the whole `signoff run` took 221 s wall. An earlier run of the same rows took 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
 
-A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on 2026-12-20, took 10 min 35 s: 34 s for the Python environment, 1 s to build, 41 s for pytest, and the rest for `signoff run`, whose spec check took 321 s and faults check 235 s. That leaves about 49 minutes of the hour for the blocks still to come.
+A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on 2026-12-20 (before the startup bench went to gmin stepping for its operating point), took 10 min 35 s: 34 s for the Python environment, 1 s to build, 41 s for pytest, and the rest for `signoff run`, whose spec check took 321 s and faults check 235 s. That leaves about 49 minutes of the hour for the blocks still to come.
