@@ -10,7 +10,7 @@ I R = Ut ln K
 
 The slope factor drops out because mn_ratio's body sits at ground, so its source rise counts in full. With R at the kit's nominal 2 kOhm per square (12 bars of 0.69 x 35.3 um, 1.23 MOhm) this gives 43.8 nA per core branch at 27 C. The schematic gives 50.0 nA at tt, 14% more, mostly because the model's bars measure about 9% above the nominal sheet value. `tests/test_reference.py` runs this comparison and holds the ratio between 0.75 and 1.33, which is tight enough to catch a factor of 2. The current is PTAT, so the drift stretch row is not expected to be met.
 
-The start-up has no static path once the core runs. While no current flows, the node sense sits at 0 V, the kick inverter drives mn_kick on, and mn_kick pulls pg low. Once the core runs, mp_sense (a weak copy of the mirror) lifts sense to vdd against four long NMOS diodes. The kick gate then sits at 0 V exactly, and mn_kick leaks at most 7 pA (ff, 85 C, 1.98 V, schematic). An earlier design with diodes from pg to nb failed to start at ss, -40 C, 1.62 V, because about 50 pF of mirror gate held pg near vdd and the diodes stopped conducting before the mirrors turned on. The kick does not depend on a threshold margin, so it starts in under 10 us at every corner we ran.
+The start-up has no static path once the core runs. While no current flows, the node sense sits at 0 V, the kick inverter drives mn_kick on, and mn_kick pulls pg low. Once the core runs, mp_sense (a weak copy of the mirror) lifts sense to vdd against four long NMOS diodes. The kick gate then sits at 0 V exactly, so mn_kick carries only its off-state leakage. An earlier design with diodes from pg to nb failed to start at ss, -40 C, 1.62 V, because about 50 pF of mirror gate held pg near vdd and the diodes stopped conducting before the mirrors turned on. The kick does not depend on a threshold margin, and it started in under 25 us at every corner and mismatch sample we ran (see Crossings).
 
 ## Distribution
 
@@ -73,14 +73,16 @@ The start-up was also run over mismatch, outside CI, with `signoff sim signoff/s
 
 ## Design history
 
+Attempts 1 and 2 were schematic sizing studies run outside the repository; their decks were not kept, and their figures are quoted only to show why the design changed. Attempts 3 and 4 used the repository's benches.
+
 | Attempt | Change | Outcome |
 |---|---|---|
-| 1 | Cascode gates on a separate bias pc (a weak PMOS diode fed by an NMOS copy of nb); two NMOS diodes from pg to nb as start-up | Mismatch met in the schematic (ff_cold -2.9%, +3.4%), but no start-up at ss, -40 C, 1.62 V: pc sat near vdd at zero current and held every cascode off |
-| 2 | Cascode gates on nb, which removes pc and its 50 nA branch | Mismatch unchanged, headroom met everywhere, still no start at ss_cold. The diode chain would have to pass nA at 0.3 to 0.5 V there and under 1.4 nA at 0.65 V at ff, 85 C, 1.98 V, and no chain does both |
+| 1 | Cascode gates on a separate bias pc (a weak PMOS diode fed by an NMOS copy of nb); two NMOS diodes from pg to nb as start-up | Mismatch met in a schematic sizing study (ff_cold -2.9%, +3.4%), but no start-up at ss, -40 C, 1.62 V: pc sat near vdd at zero current and held every cascode off |
+| 2 | Cascode gates on nb, which removes pc and its 50 nA branch | In a second schematic study, mismatch unchanged, headroom met everywhere, still no start at ss_cold. The diode chain would have to pass nA at 0.3 to 0.5 V there and under 1.4 nA at 0.65 V at ff, 85 C, 1.98 V, and no chain does both |
 | 3 | Self-disabling kick start-up | Starts everywhere in the schematic. After extraction, the first kick inverter (strong NMOS, threshold near 0.45 V) did not start at tt, because sense coupled up to 0.6 V during the supply ramp and switched the kick off before the core ran |
 | 4 | Balanced kick inverter (PMOS 4/0.5, NMOS 1/1), threshold near vdd/2 | Starts at all seven corners in 6 to 15 us after extraction |
 
-Two layout and bench problems came up on the way. The first array drew each unit as one 21 um strip with both gates, which broke the kit's latch-up rule (p-diffusion within 15 um of an n-tap) in its middle, so the mirror and cascode rows are now separate with a tap bar between them. At ff_rhigh one mismatch sample of the bias bench converged to a false operating point with pg at -0.9 V and 9 uA in the core; with a nodeset near the operating point the same sample converges to 86 nA. The bench now carries that nodeset, and the post script refuses a unit current outside 5 to 100 nA, so a false point fails its run instead of passing as a number.
+Two layout and bench problems came up on the way. The first array drew each unit as one strip with both gates, about 41 um long at that time, which broke the kit's latch-up rule (p-diffusion within 15 um of an n-tap) in its middle, so the mirror and cascode rows are now separate with a tap bar between them. At ff_rhigh one mismatch sample of the bias bench converged to a false operating point with pg at -0.9 V and 9 uA in the core; with a nodeset near the operating point the same sample converges to 86 nA. The bench now carries that nodeset, and the post script refuses a unit current outside 5 to 100 nA, so a false point fails its run instead of passing as a number.
 
 ## CI time
 
