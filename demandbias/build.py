@@ -13,7 +13,7 @@ from .layout.contacts import via1
 from .layout.drawing import Drawing, Rect
 
 
-def intent(block, rows, kit):
+def intent(block, kit):
     """What the layout check needs to know of each matched group: its devices by their nets, and what it must have."""
     groups = []
     for group in block.groups:
@@ -51,7 +51,7 @@ def build(kit_name, out="build"):
     for instance, block, wiring in the_tile.blocks:
         drawing, rows, channels = draw_block(kit, layout, block)
         netlist.write(folder / "netlist" / f"{block.name}.spice", [block], kit, f"{block.name} on {kit.name}")
-        (folder / "intent" / f"{block.name}.json").write_text(json.dumps(intent(block, rows, kit), indent=1) + "\n")
+        (folder / "intent" / f"{block.name}.json").write_text(json.dumps(intent(block, kit), indent=1) + "\n")
         tile_cell.insert(kdb.CellInstArray(drawing.cell.cell_index(), kdb.Trans()))
         for port, net in wiring.items():
             if net in the_tile.ports and port == net:

@@ -79,7 +79,7 @@ def test_centroids_of_each_group_coincide(bias_built):
 
 def test_intent_names_the_groups(bias_built, sky130):
     block, rows, path = bias_built
-    record = json.loads(json.dumps(intent(block, rows, sky130)))
+    record = json.loads(json.dumps(intent(block, sky130)))
     assert record["cell"] == "sice_bias"
     names = {group["name"]: group for group in record["groups"]}
     assert set(names) == {"array_p", "pair_n"}
