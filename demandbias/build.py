@@ -9,7 +9,7 @@ from . import netlist
 from .circuits import bias, tile
 from .kits import load
 from .layout.block import draw_block
-from .layout.contacts import via1
+from .layout.contacts import via
 from .layout.drawing import Drawing, Rect
 
 
@@ -65,7 +65,7 @@ def build(kit_name, out="build"):
                 join_tracks(top, [channels.port_shape(port) for port in ports], net, channels.core.x1 - 2 * channels.margin)
         layout.write(str(folder / "gds" / f"{block.name}.gds"), _only(layout, drawing.cell))
 
-    metal, label, pin = (kit.layer(name) for name in ("met2", "met2_label", "met2_pin"))
+    metal, label, pin = (kit.layer(role) for role in ("upper", "upper_label", "upper_pin"))
     for net, rect in texts:
         tile_cell.shapes(layout.layer(*metal)).insert(rect.box())
         tile_cell.shapes(layout.layer(*pin)).insert(rect.box())
@@ -79,12 +79,12 @@ def build(kit_name, out="build"):
 
 
 def join_tracks(drawing, tracks, net, x):
-    """Tie block ports that the tile puts on one net: each track runs out left to a metal-1 column at x."""
-    half = drawing.rule("via.1a") // 2 + drawing.rule("via.4a")
+    """Tie block ports that the tile puts on one net: each track runs out left to a lower-metal column at x."""
+    half = drawing.rule("via.size") // 2 + drawing.rule("lower.via_enclosure")
     for track in tracks:
-        drawing.box("met2", Rect(x - half - drawing.rule("m2.5"), track.y1, track.x1 + track.height, track.y2), net)
-        via1(drawing, x, track.cy, net)
-    drawing.box("met1", Rect(x - half, min(track.cy for track in tracks), x + half, max(track.cy for track in tracks)), net)
+        drawing.box("upper", Rect(x - half - drawing.rule("upper.via_end_enclosure"), track.y1, track.x1 + track.height, track.y2), net)
+        via(drawing, x, track.cy, net)
+    drawing.box("lower", Rect(x - half, min(track.cy for track in tracks), x + half, max(track.cy for track in tracks)), net)
 
 
 def _only(layout, cell):

@@ -1,7 +1,7 @@
 """SPICE netlists of blocks, finger by finger, dummies included."""
 
-def _um(nm):
-    return f"{nm / 1000:g}"
+def _um(nm, kit):
+    return f"{nm / 1000:g}{kit.size_suffix}"
 
 
 def device_cards(block, kit, device):
@@ -14,18 +14,20 @@ def device_cards(block, kit, device):
             source = device.source if index == 0 else f"{device.name}_{finger}_s{index}"
             drain = device.drain if index == stack - 1 else f"{device.name}_{finger}_s{index + 1}"
             suffix = f"_{finger}" + (chr(ord("a") + index) if stack > 1 else "")
-            cards.append(f"X{device.name}{suffix} {drain} {gate} {source} {body} {model} w={_um(device.width)} l={_um(length)}")
+            cards.append(f"X{device.name}{suffix} {drain} {gate} {source} {body} {model} w={_um(device.width, kit)} l={_um(length, kit)}")
     return cards
 
 
 def resistor_cards(block, kit, resistor):
-    model = kit.resistors[resistor.role]["models"][resistor.width]
+    spec = kit.resistors[resistor.role]
+    model = spec["models"][resistor.width]
     body = resistor.body or block.ground
+    size = f"w={_um(resistor.width, kit)} " if spec.get("width_parameter") else ""
     cards = []
     for segment in range(1, resistor.segments + 1):
         a = resistor.a if segment == 1 else f"{resistor.name}_{segment - 1}"
         b = resistor.b if segment == resistor.segments else f"{resistor.name}_{segment}"
-        cards.append(f"X{resistor.name}_{segment} {a} {b} {body} {model} l={_um(resistor.length)}")
+        cards.append(f"X{resistor.name}_{segment} {a} {b} {body} {model} {size}l={_um(resistor.length, kit)}")
     return cards
 
 

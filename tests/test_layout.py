@@ -7,13 +7,13 @@ from demandbias import netlist
 from demandbias.build import intent
 
 
-def gates_in(path, cell_name, window):
+def gates_in(path, cell_name, window, kit):
     """Channel rectangles (poly over diffusion) inside a window, read back from the GDS with gdstk."""
     library = gdstk.read_gds(str(path), unit=1e-9)
     cell = next(cell for cell in library.cells if cell.name == cell_name)
     flat = cell.copy(cell_name + "_flat").flatten()
-    poly = [shape for shape in flat.polygons if (shape.layer, shape.datatype) == (66, 20)]
-    diff = [shape for shape in flat.polygons if (shape.layer, shape.datatype) == (65, 20)]
+    poly = [shape for shape in flat.polygons if (shape.layer, shape.datatype) == kit.layer("poly")]
+    diff = [shape for shape in flat.polygons if (shape.layer, shape.datatype) == kit.layer("diff")]
     found = []
     for gate in gdstk.boolean(poly, diff, "and"):
         (x1, y1), (x2, y2) = gate.bounding_box()
@@ -28,27 +28,28 @@ def netlist_sizes(block, kit, names):
         if device.name in names:
             for card in netlist.device_cards(block, kit, device):
                 words = dict(word.split("=") for word in card.split() if "=" in word)
-                sizes.append((round(float(words["w"]) * 1000), round(float(words["l"]) * 1000)))
+                sizes.append(tuple(round(float(words[size].removesuffix(kit.size_suffix)) * 1000)
+                                   for size in ("w", "l")))
     return sizes
 
 
-def test_mirror_layout_and_netlist_agree(bias_built, sky130):
+def test_mirror_layout_and_netlist_agree(bias_built, kit):
     block, rows, path = bias_built
     row = next(row for row in rows if row.name == "array_p")
     group = next(group for group in block.groups if group.name == "array_p")
-    drawn = gates_in(path, "sice_bias", row.ring.outer)
-    listed = netlist_sizes(block, sky130, [*group.members, "array_p_dummy"])
+    drawn = gates_in(path, "sice_bias", row.ring.outer, kit)
+    listed = netlist_sizes(block, kit, [*group.members, "array_p_dummy"])
     assert len(drawn) == len(listed) > 0
     assert Counter(drawn) == Counter(listed)
 
 
-def test_whole_block_gate_count_matches_netlist(bias_built, sky130):
+def test_whole_block_gate_count_matches_netlist(bias_built, kit):
     block, rows, path = bias_built
     window = rows[0].outline
     for row in rows[1:]:
         window = window.union(row.outline)
-    drawn = gates_in(path, "sice_bias", window)
-    listed = netlist_sizes(block, sky130, [device.name for device in block.all_devices()])
+    drawn = gates_in(path, "sice_bias", window, kit)
+    listed = netlist_sizes(block, kit, [device.name for device in block.all_devices()])
     assert Counter(drawn) == Counter(listed)
 
 
@@ -77,9 +78,9 @@ def test_centroids_of_each_group_coincide(bias_built):
         assert len(xs) == 1 and len(ys) == 1, points
 
 
-def test_intent_names_the_groups(bias_built, sky130):
+def test_intent_names_the_groups(bias_built, kit):
     block, rows, path = bias_built
-    record = json.loads(json.dumps(intent(block, sky130)))
+    record = json.loads(json.dumps(intent(block, kit)))
     assert record["cell"] == "sice_bias"
     names = {group["name"]: group for group in record["groups"]}
     assert set(names) == {"array_p", "pair_n"}

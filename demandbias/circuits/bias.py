@@ -32,12 +32,24 @@ SIZES = {
         "inverter": {"p_width": 840, "n_width": 420, "length": 500},
         "switch": {"width": 4000, "length": 500},
     },
+    "sg13g2": {
+        "unit_p": {"width": 6000, "mirror": 20000, "cascode": 600},
+        "unit_n": {"width": 4000, "length": 4000},
+        "ratio": 8,
+        "resistor": {"width": 500, "length": 35000, "segments": 10},
+        "sense_p": {"width": 1000, "length": 20000},
+        "sense_n": {"width": 1000, "length": 20000, "count": 4},
+        "kick_inverter": {"p_width": 4000, "p_length": 500, "n_width": 1000, "n_length": 1000},
+        "kick": {"width": 2000, "length": 500},
+        "inverter": {"p_width": 840, "n_width": 420, "length": 500},
+        "switch": {"width": 4000, "length": 500},
+    },
 }
 
 
 def describe(kit):
     sizes = SIZES[kit.name]
-    p, n = "pfet_01v8", "nfet_01v8"
+    p, n = kit.part("control_p"), kit.part("control_n")
     unit_p, unit_n = sizes["unit_p"], sizes["unit_n"]
     stack = (unit_p["mirror"], unit_p["cascode"])
     devices = []
@@ -78,7 +90,7 @@ def describe(kit):
                                   f"{name}_sw", spec["port"]))
 
     resistor = sizes["resistor"]
-    resistors = [Resistor("r_ref", "res_xhigh_po", resistor["width"], resistor["length"], resistor["segments"], "nr", "vss")]
+    resistors = [Resistor("r_ref", kit.part("high_value_resistor"), resistor["width"], resistor["length"], resistor["segments"], "nr", "vss")]
 
     p_array = tuple(device.name for device in devices if device.name.startswith("mp_") and device.lengths == stack)
     groups = [

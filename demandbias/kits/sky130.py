@@ -5,6 +5,9 @@ SIGNOFF_KIT = "sky130"
 DBU_UM = 0.001
 GRID = 5
 
+# The kit's models scale sizes to um, so netlists write bare numbers
+SIZE_SUFFIX = ""
+
 # GDS layer, datatype
 LAYERS = {
     "nwell": (64, 20),
@@ -28,13 +31,39 @@ LAYERS = {
     "boundary": (235, 4),
 }
 
+# Layer roles of the primitives. The local interconnect li takes the contacts, met1 the pads, drops and straps,
+# and met2 the channel tracks.
+LAYER_ROLES = {
+    "nwell": "nwell",
+    "diff": "diff",
+    "tap": "tap",
+    "poly": "poly",
+    "contact": "licon",
+    "poly_contact_mark": "npc",
+    "n_implant": "nsdm",
+    "p_implant": "psdm",
+    "local": "li",
+    "local_via": "mcon",
+    "lower": "met1",
+    "via": "via1",
+    "upper": "met2",
+    "local_label": "li_label",
+    "lower_label": "met1_label",
+    "upper_label": "met2_label",
+    "lower_pin": "met1_pin",
+    "upper_pin": "met2_pin",
+    "thick_oxide": None,
+}
+
+# The device role that each part of a block takes on this kit
+PARTS = {"control_n": "nfet_01v8", "control_p": "pfet_01v8", "high_value_resistor": "res_xhigh_po"}
+
 # Device role -> kit model and the layers that make it
 DEVICES = {
     "nfet_01v8": {
         "model": "sky130_fd_pr__nfet_01v8",
         "polarity": "n",
-        "implant": "nsdm",
-        "tap_implant": "psdm",
+        "implant": "n_implant",
         "well": None,
         "min_w": 420,
         "min_l": 150,
@@ -43,8 +72,7 @@ DEVICES = {
     "pfet_01v8": {
         "model": "sky130_fd_pr__pfet_01v8",
         "polarity": "p",
-        "implant": "psdm",
-        "tap_implant": "nsdm",
+        "implant": "p_implant",
         "well": "nwell",
         "min_w": 420,
         "min_l": 150,
@@ -89,9 +117,10 @@ RULES = {
     "li.1": 170,          # li width
     "li.3": 170,          # li spacing
     "li.5": 80,           # li enclosure of licon, one direction
-    "li.6": 56100,        # li area, nm^2 / 1 (value in nm^2)
+    "li.6": 56100,        # li area, nm^2
     "ct.1": 170,          # mcon size
     "ct.2": 190,          # mcon spacing
+    "ct.4": 0,            # li enclosure of mcon
     "m1.1": 140,          # met1 width
     "m1.2": 140,          # met1 spacing
     "m1.4": 30,           # met1 enclosure of mcon
@@ -108,14 +137,67 @@ RULES = {
     "m2.6": 67600,        # met2 area, nm^2
 }
 
+# Rule roles of the primitives -> the kit's rule names
+RULE_ROLES = {
+    "gate.min_width": "difftap.2",
+    "diff.space": "difftap.3",
+    "nwell.tap_enclosure": "difftap.10",
+    "nwell.space": "nwell.2a",
+    "poly.space": "poly.2",
+    "gate.diff_extension": "poly.7",
+    "gate.endcap": "poly.8",
+    "contact.size": "licon.1",
+    "contact.space": "licon.2",
+    "contact.diff_enclosure": "licon.5a",
+    "contact.diff_end_enclosure": "licon.5c",
+    "contact.tap_end_enclosure": "licon.7",
+    "contact.poly_enclosure": "licon.8",
+    "contact.poly_end_enclosure": "licon.8a",
+    "contact.gate_space": "licon.11",
+    "poly_contact.diff_space": "licon.14",
+    "poly_contact.pdiff_space": "licon.9",
+    "poly_contact.mark_enclosure": "licon.15",
+    "implant.enclosure": "nsdm.enc",
+    "tap.implant_enclosure": "nsdm.enc",
+    "thick_oxide.enclosure": None,
+    "local.space": "li.3",
+    "local.contact_end_enclosure": "li.5",
+    "local.via_enclosure": "ct.4",
+    "local.via_end_enclosure": "ct.4",
+    "local.min_area": "li.6",
+    "local_via.size": "ct.1",
+    "local_via.space": "ct.2",
+    "lower.space": "m1.2",
+    "lower.local_via_enclosure": "m1.4",
+    "lower.local_via_end_enclosure": "m1.5",
+    "lower.min_area": "m1.6",
+    "via.size": "via.1a",
+    "via.space": "via.2",
+    "lower.via_enclosure": "via.4a",
+    "lower.via_end_enclosure": "via.5a",
+    "upper.space": "m2.2",
+    "upper.wide_space": None,
+    "upper.min_area": "m2.6",
+    "implant.space": "nsdm.1",
+    "upper.via_enclosure": "m2.4",
+    "upper.via_end_enclosure": "m2.5",
+}
+
 # High-value P+ poly resistor: urpm, poly.res (66/13) and npc make the body, licon slots the heads; rpm must
 # stay off, because it turns the device into the 300 Ohm/sq res_high_po
 LAYERS.update({"poly_res": (66, 13), "urpm": (79, 20)})
+LAYER_ROLES.update({"resistor_body": "poly_res", "resistor_marker": "urpm"})
 RESISTORS = {
     "res_xhigh_po": {
         "models": {350: "sky130_fd_pr__res_xhigh_po_0p35", 690: "sky130_fd_pr__res_xhigh_po_0p69"},
         "sheet_ohm": 2000,
         "min_l": 510,
+        "head": "slot",
+        "markers": [
+            ("poly_contact_mark", "resistor.mark_enclosure", "string"),
+            ("p_implant", "resistor.implant_enclosure", "string"),
+            ("resistor_marker", "resistor.marker_enclosure", "string"),
+        ],
     },
 }
 RULES.update({
@@ -128,4 +210,16 @@ RULES.update({
     "urpm.1a": 1270,      # urpm width
     "urpm.2": 840,        # urpm spacing
     "poly.9": 480,        # poly resistor spacing to other poly, diff and tap
+})
+RULE_ROLES.update({
+    "resistor.slot_width": "licon.1b",
+    "resistor.slot_length": "licon.1c",
+    "resistor.slot_space": "licon.2c",
+    "resistor.marker_enclosure": "rpm.3",
+    "resistor.implant_enclosure": "rpm.4",
+    "resistor.mark_enclosure": "rpm.5",
+    "resistor.marker_width": "urpm.1a",
+    "resistor.space": "poly.9",
+    "resistor.bar_space": "poly.9",
+    "resistor.contact_gap": None,
 })

@@ -36,7 +36,7 @@ def _draw_part(drawing, block, part, x):
 def draw_block(kit, layout, block):
     """Draw the block as a new cell of layout; returns the drawing and its rows."""
     drawing = Drawing(kit, layout, block.name)
-    gap = kit.rule("nwell.2a")
+    gap = kit.rule("nwell.space")
     rows, x_next = [], 0
     for name in block.floorplan:
         part = block.part(name)
@@ -59,5 +59,5 @@ def draw_block(kit, layout, block):
     for port in block.ports:
         shape = channels.port_shape(port)
         end = Rect(shape.x1, shape.y1, shape.x1 + shape.height, shape.y2)
-        drawing.port("met2", end, port)
+        drawing.port("upper", end, port)
     return drawing, rows, channels

@@ -1,4 +1,4 @@
-"""Contact rows and the small stacks that join diffusion, poly, li and metal."""
+"""Contact rows and the small stacks that join diffusion, poly, the local metal and the routing metals."""
 
 from .drawing import LayoutError, Rect
 
@@ -13,40 +13,76 @@ def _row(start, stop, size, space):
     return [first + index * (size + space) for index in range(count)]
 
 
-def cuts(drawing, layer, region, size_rule, space_rule):
-    """Fill a region with square cuts on the kit's grid, in a row along its longer side."""
-    size, space = drawing.rule(size_rule), drawing.rule(space_rule)
-    grid = drawing.kit.grid
+def cut_positions(kit, region, size, space):
+    """Square cuts on the kit's grid that fill a region, in a row along its longer side."""
+    grid = kit.grid
     placed = []
     if region.width >= region.height:
         y = region.cy - size // 2
         for x in _row(region.x1, region.x2, size, space):
             x = (x // grid) * grid
-            placed.append(drawing.box(layer, Rect(x, y, x + size, y + size)))
+            placed.append(Rect(x, y, x + size, y + size))
     else:
         x = region.cx - size // 2
         for y in _row(region.y1, region.y2, size, space):
             y = (y // grid) * grid
-            placed.append(drawing.box(layer, Rect(x, y, x + size, y + size)))
+            placed.append(Rect(x, y, x + size, y + size))
     return placed
 
 
-def li_to_met1(drawing, li_rect, net, horizontal=True):
-    """mcon cuts along an li shape and a metal-1 pad over them that meets the area rule."""
-    placed = cuts(drawing, "mcon", li_rect, "ct.1", "ct.2")
+def cuts(drawing, layer, region, size_rule, space_rule):
+    """Fill a region with square cuts on the kit's grid, in a row along its longer side."""
+    size, space = drawing.rule(size_rule), drawing.rule(space_rule)
+    return [drawing.box(layer, cut) for cut in cut_positions(drawing.kit, region, size, space)]
+
+
+def local_stack(kit, local_rect, horizontal=True):
+    """The shapes that join a local-metal shape to a lower-metal pad: an added local landing (or None), the local vias
+    and the pad.
+
+    Where the kit wants the local metal to enclose its vias, or to meet an area, the local shape is widened to a
+    landing that does.
+    """
+    rule = kit.rule
+    size = rule("local_via.size")
+    side, end = rule("local.via_enclosure"), rule("local.via_end_enclosure")
+    region, landing = local_rect, None
+    if side or end:
+        along = local_rect.width >= local_rect.height
+        width, height = (size + 2 * end, size + 2 * side) if along else (size + 2 * side, size + 2 * end)
+        grow_x = kit.snap(max(0, width - local_rect.width) / 2)
+        grow_y = kit.snap(max(0, height - local_rect.height) / 2)
+        grown = local_rect.grown(grow_x, grow_y)
+        while grown.width * grown.height < rule("local.min_area"):
+            grown = grown.grown(kit.grid, 0) if along else grown.grown(0, kit.grid)
+        if (grown.x1, grown.y1, grown.x2, grown.y2) != (local_rect.x1, local_rect.y1, local_rect.x2, local_rect.y2):
+            landing = grown
+        ends = (end, side) if along else (side, end)
+        region = Rect(grown.x1 + ends[0], grown.y1 + ends[1], grown.x2 - ends[0], grown.y2 - ends[1])
+    placed = cut_positions(kit, region, size, rule("local_via.space"))
     span = Rect(min(cut.x1 for cut in placed), min(cut.y1 for cut in placed), max(cut.x2 for cut in placed), max(cut.y2 for cut in placed))
-    return drawing.box("met1", met1_pad(drawing.kit, span, horizontal), net)
+    return landing, placed, lower_pad(kit, span, horizontal)
 
 
-def met1_pad(kit, span, horizontal=True):
-    """The metal-1 pad over a span of mcon cuts: enclosed on all sides, more at the ends, and no smaller than the area rule."""
-    side, end = kit.rule("m1.4"), kit.rule("m1.5")
+def local_to_lower(drawing, local_rect, net, horizontal=True):
+    """Vias along a local-metal shape and a lower-metal pad over them that meets the area rule."""
+    landing, placed, pad = local_stack(drawing.kit, local_rect, horizontal)
+    if landing is not None:
+        drawing.box("local", landing, net)
+    for cut in placed:
+        drawing.box("local_via", cut)
+    return drawing.box("lower", pad, net)
+
+
+def lower_pad(kit, span, horizontal=True):
+    """The lower-metal pad over a span of local vias: enclosed on all sides, more at the ends, and no smaller than the area rule."""
+    side, end = kit.rule("lower.local_via_enclosure"), kit.rule("lower.local_via_end_enclosure")
     if horizontal:
         pad = Rect(span.x1 - side, span.y1 - end, span.x2 + side, span.y2 + end)
     else:
         pad = Rect(span.x1 - end, span.y1 - side, span.x2 + end, span.y2 + side)
     grow = kit.grid
-    while pad.width * pad.height < kit.rule("m1.6"):
+    while pad.width * pad.height < kit.rule("lower.min_area"):
         if pad.width >= pad.height:
             pad = Rect(pad.x1, pad.y1 - grow, pad.x2, pad.y2 + grow)
         else:
@@ -54,15 +90,15 @@ def met1_pad(kit, span, horizontal=True):
     return pad
 
 
-def via1(drawing, x, y, net, met1_net=None):
-    """A via1 centred near (x, y) with metal-1 and metal-2 landing pads."""
-    size = drawing.rule("via.1a")
+def via(drawing, x, y, net, lower_net=None):
+    """A via between the routing metals centred near (x, y), with lower and upper landing pads."""
+    size = drawing.rule("via.size")
     grid = drawing.kit.grid
     x1 = ((x - size // 2) // grid) * grid
     y1 = ((y - size // 2) // grid) * grid
-    cut = drawing.box("via1", Rect(x1, y1, x1 + size, y1 + size))
-    side1, end1 = drawing.rule("via.4a"), drawing.rule("via.5a")
-    side2, end2 = drawing.rule("m2.4"), drawing.rule("m2.5")
-    drawing.box("met1", Rect(cut.x1 - side1, cut.y1 - end1, cut.x2 + side1, cut.y2 + end1), met1_net or net)
-    drawing.box("met2", Rect(cut.x1 - end2, cut.y1 - side2, cut.x2 + end2, cut.y2 + side2), net)
+    cut = drawing.box("via", Rect(x1, y1, x1 + size, y1 + size))
+    side1, end1 = drawing.rule("lower.via_enclosure"), drawing.rule("lower.via_end_enclosure")
+    side2, end2 = drawing.rule("upper.via_enclosure"), drawing.rule("upper.via_end_enclosure")
+    drawing.box("lower", Rect(cut.x1 - side1, cut.y1 - end1, cut.x2 + side1, cut.y2 + end1), lower_net or net)
+    drawing.box("upper", Rect(cut.x1 - end2, cut.y1 - side2, cut.x2 + end2, cut.y2 + side2), net)
     return cut

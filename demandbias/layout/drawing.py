@@ -62,34 +62,40 @@ class Drawing:
         self.kit = kit
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.metal = {"li": [], "met1": [], "met2": []}
+        self.metal = {"local": [], "lower": [], "upper": []}
         self._layers = {}
 
     def rule(self, name):
         return self.kit.rule(name)
 
-    def _layer(self, name):
-        if name not in self._layers:
-            number, datatype = self.kit.layer(name)
-            self._layers[name] = self.layout.layer(number, datatype)
-        return self._layers[name]
+    def _layer(self, role):
+        if role not in self._layers:
+            found = self.kit.layer(role)
+            self._layers[role] = None if found is None else self.layout.layer(*found)
+        return self._layers[role]
 
     def box(self, layer, rect, net=None):
+        """Draw rect on a layer role; a role that the kit draws nothing for is skipped."""
         if rect.width <= 0 or rect.height <= 0:
             raise LayoutError(f"empty {layer} box {rect}")
-        self.cell.shapes(self._layer(layer)).insert(rect.box())
+        index = self._layer(layer)
+        if index is None:
+            return rect
+        self.cell.shapes(index).insert(rect.box())
         if layer in self.metal:
             self.metal[layer].append((rect, net))
         return rect
 
     def label(self, layer, x, y, text):
+        if self._layer(layer) is None:
+            raise LayoutError(f"kit {self.kit.name} has no label layer for {layer}")
         self.cell.shapes(self._layer(layer)).insert(kdb.Text(text, kdb.Trans(int(x), int(y))))
 
     def port(self, metal, rect, net):
         """A labelled pin on a metal shape, as the sign-off extraction reads ports."""
         self.label(f"{metal}_label", rect.cx, rect.cy, net)
         pin = f"{metal}_pin"
-        if pin in self.kit.layers:
+        if self.kit.has_layer(pin):
             self.box(pin, rect)
 
     def check_spacing(self, layer, rect, net, rule):

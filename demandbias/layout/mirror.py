@@ -54,16 +54,18 @@ def centroid_order(counts):
 
 
 def _finger_row(drawing, shapes, names, nets_of, x, y):
+    """Fingers side by side; where neighbours differ in shape, the next one's poly head sets the step."""
     fingers = []
-    for shape, name in zip(shapes, names):
+    for index, (shape, name) in enumerate(zip(shapes, names)):
         fingers.append((name, draw_finger(drawing, shape, x, y, nets_of(name))))
-        x += shape.pitch
+        following = shapes[index + 1] if index + 1 < len(shapes) else shape
+        x += shape.pitch + following.left - shape.left
     return fingers
 
 
 def _clearance(kit):
     """Space between the fingers' outline (implant and poly heads included) and the inside of their ring."""
-    return max(kit.rule("difftap.3"), kit.rule("li.3"), kit.rule("nsdm.enc"))
+    return max(kit.rule("diff.space"), kit.rule("local.space"), kit.rule("implant.enclosure"))
 
 
 def _ring_around(drawing, fingers, polarity, rail, bars=()):
@@ -77,9 +79,9 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     """The unit-finger mirror: every device a count of identical fingers, in common centroid, dummies at both ends.
 
     nets maps each device to its source and drain nets. All devices share the gate nets, one per gate of the
-    stack, which metal-1 straps join across the active fingers. A stack of two gates is drawn as two rows, the
+    stack, which lower-metal straps join across the active fingers. A stack of two gates is drawn as two rows, the
     source-side gate below, with a tap bar between them, so that no diffusion lies far from a tap; each finger's
-    two halves are joined in metal 1 across the bar.
+    two halves are joined in the lower metal across the bar.
     """
     kit = drawing.kit
     rule = drawing.rule
@@ -92,7 +94,7 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     shapes = [FingerShape(kit, role, width, [length]) for length in lengths]
     order = [DUMMY] * dummies + centroid_order(counts) + [DUMMY] * dummies
     clearance = _clearance(kit)
-    implant = rule("nsdm.enc")
+    implant = rule("implant.enclosure")
     band = ring_width(kit)
     stack = len(lengths)
 
@@ -133,17 +135,17 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
             row_y = bar + band + clearance + implant
 
     # each finger's halves joined across the tap bar
-    half = rule("via.1a") // 2 + rule("via.4a")
+    half = rule("via.size") // 2 + rule("lower.via_enclosure")
     for lower, upper in zip(row.rows, row.rows[1:]):
         for column, ((_, below), (_, above)) in enumerate(zip(lower, upper)):
             link = Rect(below.drain_pad.cx - half, below.drain_pad.cy, below.drain_pad.cx + half, above.source_pad.cy)
-            drawing.box("met1", link, nets_of(column, 0)["drain"])
+            drawing.box("lower", link, nets_of(column, 0)["drain"])
 
     # gate straps across the active fingers; the lower row's gate leaves downwards, the upper row's upwards
     for index, (columns, net) in enumerate(zip(row.rows, gate_nets)):
         active = [finger for device, finger in columns if device is not DUMMY]
         pads = [finger.gate_pads[0] for finger in active]
-        drawing.box("met1", Rect(pads[0].x1, pads[0].y1, pads[-1].x2, pads[0].y2), net)
+        drawing.box("lower", _strap(drawing, active[0], pads), net)
         middle = active[len(active) // 2]
         row.pins.append(Pin(net, middle.gate_pads[0], "down" if index == 0 else "up"))
 
@@ -160,6 +162,19 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     row.ring = _ring_around(drawing, row.fingers, tap, rail, bars)
     row.pins += row.ring.pins
     return row
+
+
+def _strap(drawing, finger, pads):
+    """The gate strap across a row at its pads' height, or as thin as a via's landing where a pad grown for its area
+    would come too close to the source and drain pads that it crosses."""
+    space = drawing.rule("lower.space")
+    pad = pads[0]
+    if pad.y1 - finger.source_pad.y2 < space or finger.drain_pad.y1 - pad.y2 < space:
+        half = drawing.rule("local_via.size") // 2 + drawing.rule("lower.local_via_enclosure")
+        pad = Rect(pad.x1, pad.cy - half, pad.x2, pad.cy + half)
+        if pad.y1 - finger.source_pad.y2 < space or finger.drain_pad.y1 - pad.y2 < space:
+            raise LayoutError(f"a gate of {finger.lengths} nm leaves no room for its strap between the source and drain pads")
+    return Rect(pads[0].x1, pad.y1, pads[-1].x2, pad.y2)
 
 
 def draw_cluster(drawing, name, devices, rail, polarity, x, y):

@@ -2,13 +2,13 @@
 
 from dataclasses import dataclass, field
 
-from .contacts import cuts, li_to_met1, met1_pad
+from .contacts import cut_positions, local_stack, local_to_lower, lower_pad
 from .drawing import LayoutError, Rect
 
 
 @dataclass
 class Pin:
-    """A metal-1 pad that the channel router joins to its net's track."""
+    """A lower-metal pad that the channel router joins to its net's track."""
 
     net: str
     pad: Rect
@@ -51,38 +51,67 @@ class FingerShape:
         for length in lengths:
             if not device["min_l"] <= length <= device["max_l"]:
                 raise LayoutError(f"gate length {length} nm is outside {device['min_l']} to {device['max_l']} nm for {role}")
-        if width < max(device["min_w"], kit.rule("difftap.2")):
+        if width < max(device["min_w"], kit.rule("gate.min_width")):
             raise LayoutError(f"finger width {width} nm is under the transistor width rule of {role}")
         if width % kit.grid or any(length % kit.grid for length in lengths):
             raise LayoutError(f"finger sizes must lie on the {kit.grid} nm grid")
         self.kit, self.role, self.width, self.lengths = kit, role, width, list(lengths)
         self.device = device
         rule = kit.rule
-        cut = rule("licon.1")
+        cut = rule("contact.size")
 
         # source and drain ends
-        self.end = kit.snap(max(rule("licon.5c") + cut + rule("licon.11"), rule("poly.7")))
+        self.end = kit.snap(max(rule("contact.diff_end_enclosure") + cut + rule("contact.gate_space"), rule("gate.diff_extension")))
 
         # poly head: the contact keeps the p+ diff spacing on both roles so every finger has one shape
-        self.head_gap = max(rule("licon.14"), rule("licon.9"))
-        self.head = self.head_gap + cut + rule("licon.8a")
+        self.head_gap = max(rule("poly_contact.diff_space"), rule("poly_contact.pdiff_space"))
+        self.head_gap = max(self.head_gap, self._pad_clearance())
+        self.head = self.head_gap + cut + rule("contact.poly_end_enclosure")
         self.left = self.head
-        self.right = rule("poly.8")
-        self.height = 2 * self.end + sum(lengths) + rule("poly.2") * (len(lengths) - 1)
-        self.pitch = kit.snap(self.width + self.right + rule("poly.2") + self.left)
+        self.right = rule("gate.endcap")
+        self.height = 2 * self.end + sum(lengths) + rule("poly.space") * (len(lengths) - 1)
+        self.pitch = kit.snap(self.width + self.right + rule("poly.space") + self.left)
 
         # gate contact pads must not touch within a stack
-        pad_half = met1_pad(kit, Rect(0, 0, cut, cut), horizontal=False).height // 2
+        via = rule("local_via.size")
+        pad_half = lower_pad(kit, Rect(0, 0, via, via), horizontal=False).height // 2
         starts = self.gate_starts()
         for lower, upper, low_len, up_len in zip(starts, starts[1:], lengths, lengths[1:]):
-            if (upper + up_len // 2) - (lower + low_len // 2) < 2 * pad_half + rule("m1.2"):
+            if (upper + up_len // 2) - (lower + low_len // 2) < 2 * pad_half + rule("lower.space"):
                 raise LayoutError("gates of a stack are too short for a contact head each")
+
+    def _pad_clearance(self):
+        """Smallest poly head gap that keeps the gate's pad and drop clear of the source and drain pads.
+
+        On kits whose lower metal has a large area rule the source and drain pads of a narrow finger outgrow the
+        diffusion, so the gate contact moves out.
+        """
+        rule = self.kit.rule
+        cut = rule("contact.size")
+        source_pad = local_stack(self.kit, self.contact_row(0, 0, "source")[1])[2]
+        end = rule("local.contact_end_enclosure")
+        gate_local = Rect(-cut // 2 - end, -cut // 2, cut // 2 + end, cut // 2)
+        gate_pad = local_stack(self.kit, gate_local, horizontal=False)[2]
+        drop = rule("via.size") // 2 + rule("lower.via_enclosure")
+        return self.kit.snap(max(gate_pad.x2, drop) + rule("lower.space") - source_pad.x1 - cut // 2)
+
+    def contact_row(self, x, y, which):
+        """The contacts and the local-metal shape over them at the source or drain end of a finger at (x, y)."""
+        rule = self.kit.rule
+        cut = rule("contact.size")
+        end = rule("contact.diff_end_enclosure")
+        y_cut = y + end if which == "source" else y + self.height - end - cut
+        side = rule("contact.diff_enclosure")
+        region = Rect(x + side, y_cut, x + self.width - side, y_cut + cut)
+        placed = cut_positions(self.kit, region, cut, rule("contact.space"))
+        local_end = rule("local.contact_end_enclosure")
+        return placed, Rect(placed[0].x1, y_cut - local_end, placed[-1].x2, y_cut + cut + local_end)
 
     def gate_starts(self):
         starts, y = [], self.end
         for length in self.lengths:
             starts.append(y)
-            y += length + self.kit.rule("poly.2")
+            y += length + self.kit.rule("poly.space")
         return starts
 
 
@@ -94,10 +123,21 @@ def draw_finger(drawing, shape, x, y, nets):
     rule = drawing.rule
     device = shape.device
     width, height = shape.width, shape.height
-    cut = rule("licon.1")
+    cut = rule("contact.size")
     diff = drawing.box("diff", Rect(x, y, x + width, y + height))
-    implant = rule("nsdm.enc")
-    drawing.box(device["implant"], Rect(x - implant, y - implant, x + width + implant, y + height + implant))
+    implant = rule("implant.enclosure")
+    reach = Rect(x - implant, y - implant, x + width + implant, y + height + implant)
+
+    # where neighbours' implants would stand closer than their spacing rule, each fills its whole pitch so they merge
+    gap = shape.pitch - width - 2 * implant
+    if gap < rule("implant.space"):
+        space = shape.pitch - width - shape.left - shape.right
+        reach = Rect(min(reach.x1, x - shape.left - space // 2), reach.y1,
+                     max(reach.x2, x + width + shape.right + space - space // 2), reach.y2)
+    drawing.box(device["implant"], reach)
+    if device.get("thick_oxide"):
+        drawing.box("thick_oxide", diff.grown(rule("thick_oxide.enclosure")))
+        implant = max(implant, rule("thick_oxide.enclosure"))
     finger = Finger(shape.role, width, shape.lengths, diff)
 
     # gates and their contact heads
@@ -107,24 +147,23 @@ def draw_finger(drawing, shape, x, y, nets):
         finger.gates.append(Rect(x, gy1, x + width, gy2))
         centre = (gy1 + gy2) // 2
         cx2 = x - shape.head_gap
-        contact = drawing.box("licon", Rect(cx2 - cut, centre - cut // 2, cx2, centre + cut // 2))
-        enclosure = rule("licon.8")
+        contact = drawing.box("contact", Rect(cx2 - cut, centre - cut // 2, cx2, centre + cut // 2))
+        enclosure = rule("contact.poly_enclosure")
         drawing.box("poly", Rect(x - shape.head, contact.y1 - enclosure, contact.x2 + enclosure, contact.y2 + enclosure))
-        npc = rule("licon.15")
-        drawing.box("npc", contact.grown(npc))
-        li = drawing.box("li", Rect(contact.x1 - rule("li.5"), contact.y1, contact.x2 + rule("li.5"), contact.y2), net)
-        pad = li_to_met1(drawing, li, net, horizontal=False)
+        drawing.box("poly_contact_mark", contact.grown(rule("poly_contact.mark_enclosure")))
+        end = rule("local.contact_end_enclosure")
+        local = drawing.box("local", Rect(contact.x1 - end, contact.y1, contact.x2 + end, contact.y2), net)
+        pad = local_to_lower(drawing, local, net, horizontal=False)
         finger.gate_pads.append(pad)
 
     # source and drain contacts
-    for which, y1 in (("source", y), ("drain", y + height - shape.end)):
-        y_cut = y1 + rule("licon.5c") if which == "source" else y + height - rule("licon.5c") - cut
-        region = Rect(x + rule("licon.5a"), y_cut, x + width - rule("licon.5a"), y_cut + cut)
-        placed = cuts(drawing, "licon", region, "licon.1", "licon.2")
-        li_rect = Rect(placed[0].x1, y_cut - rule("li.5"), placed[-1].x2, y_cut + cut + rule("li.5"))
+    for which in ("source", "drain"):
+        placed, local_rect = shape.contact_row(x, y, which)
+        for cut_rect in placed:
+            drawing.box("contact", cut_rect)
         net = nets[which]
-        drawing.box("li", li_rect, net)
-        pad = li_to_met1(drawing, li_rect, net)
+        drawing.box("local", local_rect, net)
+        pad = local_to_lower(drawing, local_rect, net)
         setattr(finger, f"{which}_pad", pad)
 
     finger.extent = Rect(x - shape.left, y - implant, x + width + shape.right, y + height + implant)

@@ -1,4 +1,4 @@
-"""Guard ring: a closed tap ring, contacted all round, strapped in metal 1 to its rail on both sides."""
+"""Guard ring: a closed tap ring, contacted all round, strapped in the lower metal to its rail on both sides."""
 
 from dataclasses import dataclass, field
 
@@ -19,7 +19,7 @@ class Ring:
 
 
 def ring_width(kit):
-    return kit.snap(kit.rule("licon.1") + 2 * kit.rule("licon.7"))
+    return kit.snap(kit.rule("contact.size") + 2 * kit.rule("contact.tap_end_enclosure"))
 
 
 def draw_ring(drawing, inner, polarity, net, bars=()):
@@ -41,21 +41,23 @@ def draw_ring(drawing, inner, polarity, net, bars=()):
     }
     for index, y in enumerate(bars):
         sides[f"bar{index}"] = Rect(inner.x1, y, inner.x2, y + band)
-    implant = "nsdm" if polarity == "n" else "psdm"
-    enclosure = rule("nsdm.enc")
+    implant = "n_implant" if polarity == "n" else "p_implant"
+    enclosure = rule("tap.implant_enclosure")
     ring = Ring(net, polarity, outer, inner)
     for name, side in sides.items():
         drawing.box("tap", side)
-        drawing.box("li", side, net)
+        drawing.box("local", side, net)
 
         # keep cuts off the corners, which the top and bottom bands already contact
         if name in ("left", "right") or name.startswith("bar"):
-            region = Rect(side.x1, side.y1 + rule("licon.2"), side.x2, side.y2 - rule("licon.2"))
+            space = rule("contact.space")
+            region = Rect(side.x1, side.y1 + space, side.x2, side.y2 - space)
             if name.startswith("bar"):
-                region = Rect(side.x1 + rule("licon.2"), side.y1, side.x2 - rule("licon.2"), side.y2)
+                region = Rect(side.x1 + space, side.y1, side.x2 - space, side.y2)
         else:
-            region = Rect(side.x1 + rule("licon.7"), side.y1, side.x2 - rule("licon.7"), side.y2)
-        cuts(drawing, "licon", region, "licon.1", "licon.2")
+            end = rule("contact.tap_end_enclosure")
+            region = Rect(side.x1 + end, side.y1, side.x2 - end, side.y2)
+        cuts(drawing, "contact", region, "contact.size", "contact.space")
     drawing.box(implant, Rect(outer.x1 - enclosure, outer.y1 - enclosure, outer.x2 + enclosure, inner.y1 + enclosure))
     drawing.box(implant, Rect(outer.x1 - enclosure, inner.y2 - enclosure, outer.x2 + enclosure, outer.y2 + enclosure))
     drawing.box(implant, Rect(outer.x1 - enclosure, outer.y1 - enclosure, inner.x1 + enclosure, outer.y2 + enclosure))
@@ -65,15 +67,16 @@ def draw_ring(drawing, inner, polarity, net, bars=()):
         if name.startswith("bar"):
             drawing.box(implant, side.grown(enclosure))
 
-    # metal-1 straps on the left and right bands, which also carry the rail to the routing channels
+    # lower-metal straps on the left and right bands, which also carry the rail to the routing channels
     for name in ("left", "right"):
         side = sides[name]
         column = Rect(side.x1, outer.y1, side.x2, outer.y2)
-        cuts(drawing, "mcon", Rect(column.x1, column.y1 + rule("ct.2"), column.x2, column.y2 - rule("ct.2")), "ct.1", "ct.2")
-        strap = drawing.box("met1", column, net)
+        space = rule("local_via.space") + rule("local.via_end_enclosure")
+        cuts(drawing, "local_via", Rect(column.x1, column.y1 + space, column.x2, column.y2 - space), "local_via.size", "local_via.space")
+        strap = drawing.box("lower", column, net)
         ring.straps.append(strap)
         ring.pins += [Pin(net, strap, "up"), Pin(net, strap, "down")]
 
     if polarity == "n":
-        ring.well = drawing.box("nwell", outer.grown(rule("difftap.10")))
+        ring.well = drawing.box("nwell", outer.grown(rule("nwell.tap_enclosure")))
     return ring

@@ -1,6 +1,6 @@
-"""Channel routing: metal-1 drops from every pin to one metal-2 track per net, above and below the rows."""
+"""Channel routing: lower-metal drops from every pin to one upper-metal track per net, above and below the rows."""
 
-from .contacts import via1
+from .contacts import via
 from .drawing import LayoutError, Rect
 
 
@@ -13,11 +13,12 @@ class Channels:
         self.rails = set(rails)
         rule = drawing.rule
 
-        # a signal track is exactly a via's metal-2 landing; rails are twice as wide
-        self.track = rule("via.1a") + 2 * rule("m2.4")
+        # a signal track is exactly a via's upper landing; rails are twice as wide
+        self.track = rule("via.size") + 2 * rule("upper.via_enclosure")
         self.rail_track = 2 * self.track
-        self.space = rule("m2.2")
-        self.margin = 2 * (rule("via.1a") + 2 * rule("via.5a"))
+        # rails are wide enough on some kits to need the wide-line spacing
+        self.space = max(rule("upper.space"), rule("upper.wide_space"))
+        self.margin = 2 * (rule("via.size") + 2 * rule("lower.via_end_enclosure"))
         self.tracks = {"up": {}, "down": {}}
 
     def width(self, net):
@@ -47,7 +48,7 @@ class Channels:
         drawing = self.drawing
         self._plan(pins)
         spans = {direction: {} for direction in self.tracks}
-        half = drawing.rule("via.1a") // 2 + drawing.rule("via.4a")
+        half = drawing.rule("via.size") // 2 + drawing.rule("lower.via_enclosure")
 
         for pin in pins:
             track = self.tracks[pin.direction][pin.net]
@@ -56,32 +57,34 @@ class Channels:
                 drop = Rect(pin.x - half, pin.pad.cy, pin.x + half, y_via)
             else:
                 drop = Rect(pin.x - half, y_via, pin.x + half, pin.pad.cy)
-            drawing.check_spacing("met1", drop, pin.net, "m1.2")
-            drawing.box("met1", drop, pin.net)
-            via1(drawing, pin.x, y_via, pin.net)
+            drawing.check_spacing("lower", drop, pin.net, "lower.space")
+            drawing.box("lower", drop, pin.net)
+            via(drawing, pin.x, y_via, pin.net)
             low, high = spans[pin.direction].get(pin.net, (pin.x, pin.x))
             spans[pin.direction][pin.net] = (min(low, pin.x), max(high, pin.x))
 
         both = [net for net in self.tracks["up"] if net in self.tracks["down"]]
-        pitch = 2 * half + drawing.rule("m1.2") + drawing.rule("via.2")
+        pitch = 2 * half + drawing.rule("lower.space") + drawing.rule("via.space")
         for index, net in enumerate(both):
             x = drawing.kit.snap(bridge_x + index * pitch)
             top, bottom = self.tracks["up"][net], self.tracks["down"][net]
             column = Rect(x - half, bottom.cy, x + half, top.cy)
-            drawing.check_spacing("met1", column, net, "m1.2")
-            drawing.box("met1", column, net)
+            drawing.check_spacing("lower", column, net, "lower.space")
+            drawing.box("lower", column, net)
             for direction, track in (("up", top), ("down", bottom)):
-                via1(drawing, x, track.cy, net)
+                via(drawing, x, track.cy, net)
                 low, high = spans[direction][net]
                 spans[direction][net] = (min(low, x), max(high, x))
 
-        end = drawing.rule("m2.5") + drawing.rule("via.1a")
+        end = drawing.rule("upper.via_end_enclosure") + drawing.rule("via.size")
         self.drawn = {}
         for direction, nets in spans.items():
             for net, (low, high) in nets.items():
                 track = self.tracks[direction][net]
                 rect = Rect(low - end, track.y1, high + end, track.y2)
-                drawing.box("met2", rect, net)
+                short = drawing.kit.snap(max(0, drawing.rule("upper.min_area") / track.height - rect.width) / 2)
+                rect = rect.grown(short, 0)
+                drawing.box("upper", rect, net)
                 self.drawn[(direction, net)] = rect
         return self.drawn
 

@@ -1,0 +1,244 @@
+"""SG13G2 layer map, device recognition and the rule values our primitives draw to."""
+
+NAME = "sg13g2"
+SIGNOFF_KIT = "ihp-sg13g2"
+DBU_UM = 0.001
+GRID = 5
+
+# The kit's models take sizes in metres, so netlists write them in um with the suffix
+SIZE_SUFFIX = "u"
+
+# GDS layer, datatype, by the names of the kit's KLayout layer properties (sg13g2.lyp)
+LAYERS = {
+    "Activ.drawing": (1, 0),
+    "GatPoly.drawing": (5, 0),
+    "Cont.drawing": (6, 0),
+    "nSD.drawing": (7, 0),
+    "Metal1.drawing": (8, 0),
+    "Metal1.pin": (8, 2),
+    "Metal1.text": (8, 25),
+    "Metal2.drawing": (10, 0),
+    "Metal2.pin": (10, 2),
+    "Metal2.text": (10, 25),
+    "pSD.drawing": (14, 0),
+    "Via1.drawing": (19, 0),
+    "SalBlock.drawing": (28, 0),
+    "Via2.drawing": (29, 0),
+    "Metal3.drawing": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "NWell.drawing": (31, 0),
+    "MIM.drawing": (36, 0),
+    "ThickGateOx.drawing": (44, 0),
+    "Metal5.drawing": (67, 0),
+    "Recog.diode": (99, 31),
+    "EXTBlock.drawing": (111, 0),
+    "TopVia1.drawing": (125, 0),
+    "TopMetal1.drawing": (126, 0),
+    "PolyRes.drawing": (128, 0),
+    "Vmim.drawing": (129, 0),
+}
+
+# Layer roles of the primitives. SG13G2 has no local interconnect, so the stack moves up by one metal: Metal1
+# takes the contacts, Metal2 the pads, drops and straps, and Metal3 the channel tracks. The primitives keep the
+# shape they have on SKY130. n+ diffusion is Activ outside pSD, so the n implant draws nothing.
+LAYER_ROLES = {
+    "nwell": "NWell.drawing",
+    "diff": "Activ.drawing",
+    "tap": "Activ.drawing",
+    "poly": "GatPoly.drawing",
+    "contact": "Cont.drawing",
+    "poly_contact_mark": None,
+    "n_implant": None,
+    "p_implant": "pSD.drawing",
+    "local": "Metal1.drawing",
+    "local_via": "Via1.drawing",
+    "lower": "Metal2.drawing",
+    "via": "Via2.drawing",
+    "upper": "Metal3.drawing",
+    "local_label": "Metal1.text",
+    "lower_label": "Metal2.text",
+    "upper_label": "Metal3.text",
+    "lower_pin": "Metal2.pin",
+    "upper_pin": "Metal3.pin",
+    "thick_oxide": "ThickGateOx.drawing",
+    "resistor_body": "PolyRes.drawing",
+    "resistor_marker": None,
+    "resistor_n_implant": "nSD.drawing",
+    "resistor_block": "EXTBlock.drawing",
+    "salicide_block": "SalBlock.drawing",
+}
+
+# The device role that each part of a block takes on this kit
+PARTS = {
+    "control_n": "sg13_lv_nmos",
+    "control_p": "sg13_lv_pmos",
+    "power_n": "sg13_hv_nmos",
+    "power_p": "sg13_hv_pmos",
+    "high_value_resistor": "rhigh",
+}
+
+# Device role -> kit model and the layers that make it. The HV gates stop at the shortest length for which the
+# SG13G2 Process Specification (sections 2.4 and 2.5) rates the oxide at 3.3 V.
+DEVICES = {
+    "sg13_lv_nmos": {
+        "model": "sg13_lv_nmos",
+        "polarity": "n",
+        "implant": "n_implant",
+        "thick_oxide": False,
+        "min_w": 150,
+        "min_l": 130,
+        "max_l": 20000,
+    },
+    "sg13_lv_pmos": {
+        "model": "sg13_lv_pmos",
+        "polarity": "p",
+        "implant": "p_implant",
+        "thick_oxide": False,
+        "min_w": 150,
+        "min_l": 130,
+        "max_l": 20000,
+    },
+    "sg13_hv_nmos": {
+        "model": "sg13_hv_nmos",
+        "polarity": "n",
+        "implant": "n_implant",
+        "thick_oxide": True,
+        "min_w": 300,
+        "min_l": 600,
+        "max_l": 20000,
+    },
+    "sg13_hv_pmos": {
+        "model": "sg13_hv_pmos",
+        "polarity": "p",
+        "implant": "p_implant",
+        "thick_oxide": True,
+        "min_w": 300,
+        "min_l": 500,
+        "max_l": 20000,
+    },
+}
+
+# High-value poly resistor. The kit's LVS deck finds the body where PolyRes, EXTBlock, pSD, nSD and SalBlock
+# overlap GatPoly, so PolyRes is drawn bar by bar and exactly the body's length, which is the l it extracts. Each
+# head has one row of contacts, because the contacts' distance to the salicide block is fixed both ways.
+RESISTORS = {
+    "rhigh": {
+        "models": {500: "rhigh"},
+        "width_parameter": True,
+        "sheet_ohm": 1360,
+        "min_l": 500,
+        "head": "row",
+        "markers": [
+            ("p_implant", "resistor.implant_enclosure", "string"),
+            ("resistor_n_implant", "resistor.implant_enclosure", "string"),
+            ("resistor_block", "resistor.implant_enclosure", "string"),
+            ("salicide_block", "resistor.salicide_enclosure", "body"),
+        ],
+    },
+}
+
+# Layers that the kit's LVS deck reads as each further device of the tile
+RECOGNITION = {
+    "cap_cmim": ("MIM.drawing", "Metal5.drawing", "TopMetal1.drawing", "Vmim.drawing"),
+    "dantenna": ("Activ.drawing", "Recog.diode"),
+    "dpantenna": ("Activ.drawing", "pSD.drawing", "NWell.drawing", "Recog.diode"),
+}
+
+# Rule values in nm (areas in nm^2), named as in the SG13G2 Layout Rules
+RULES = {
+    "NW.b1": 1800,        # PWell width between NWell regions of different nets
+    "NW.e": 240,          # NWell enclosure of an NWell tie in N+Activ
+    "Act.a": 150,         # Activ width
+    "Act.b": 210,         # Activ space
+    "TGO.c": 340,         # ThickGateOx extension over GatPoly over Activ
+    "Gat.b": 180,         # GatPoly space
+    "Gat.c": 180,         # GatPoly extension over Activ (end cap)
+    "pSD.b": 310,         # pSD space or notch
+    "pSD.c1": 30,         # pSD enclosure of P+Activ in PWell
+    "pSD.i": 300,         # pSD enclosure of a PFET gate
+    "Cnt.a": 160,         # Cont width, minimum and maximum
+    "Cnt.b": 180,         # Cont space
+    "Cnt.c": 70,          # Activ enclosure of Cont
+    "Cnt.d": 70,          # GatPoly enclosure of Cont
+    "Cnt.e": 140,         # Cont on GatPoly space to Activ
+    "Cnt.f": 110,         # Cont on Activ space to GatPoly
+    "M1.b": 180,          # Metal1 space
+    "M1.c1": 50,          # Metal1 endcap enclosure of Cont
+    "M1.d": 90000,        # Metal1 area, nm^2
+    "V1.a": 190,          # Via1 width, minimum and maximum
+    "V1.b": 220,          # Via1 space
+    "V1.c": 10,           # Metal1 enclosure of Via1
+    "V1.c1": 50,          # Metal1 endcap enclosure of Via1
+    "M2.b": 210,          # Metal2 space
+    "M2.c": 5,            # Metal2 enclosure of Via1
+    "M2.c1": 50,          # Metal2 endcap enclosure of Via1
+    "M2.d": 144000,       # Metal2 area, nm^2
+    "V2.a": 190,          # Via2 width, minimum and maximum
+    "V2.b": 220,          # Via2 space
+    "V2.c": 5,            # Metal2 enclosure of Via2
+    "V2.c1": 50,          # Metal2 endcap enclosure of Via2
+    "M3.b": 210,          # Metal3 space
+    "M3.c": 5,            # Metal3 enclosure of Via2
+    "M3.c1": 50,          # Metal3 endcap enclosure of Via2
+    "M3.d": 144000,       # Metal3 area, nm^2
+    "M3.e": 240,          # Metal3 space where a line is wider than 0.39 um over a parallel run of 1 um
+    "Sal.c": 200,         # SalBlock extension over Activ or GatPoly
+    "Rhi.c": 180,         # pSD and nSD enclosure of an rhigh bar
+    "Rhi.d": 200,         # SalBlock space to an rhigh contact, minimum and maximum
+    "Rhi.e": 180,         # EXTBlock enclosure of an rhigh bar
+}
+
+# Rule roles of the primitives -> the kit's rule names, or a tuple of names whose largest value holds. The kit has
+# no rule for a diffusion extension past the gate, because the contact stack sets it, nor for a poly contact marker.
+# The resistor's implants and blocks share one shape, as wide as its salicide block, which Rhi.b asks of pSD and nSD.
+RULE_ROLES = {
+    "gate.min_width": "Act.a",
+    "diff.space": "Act.b",
+    "nwell.tap_enclosure": "NW.e",
+    "nwell.space": "NW.b1",
+    "poly.space": "Gat.b",
+    "gate.diff_extension": None,
+    "gate.endcap": "Gat.c",
+    "contact.size": "Cnt.a",
+    "contact.space": "Cnt.b",
+    "contact.diff_enclosure": "Cnt.c",
+    "contact.diff_end_enclosure": "Cnt.c",
+    "contact.tap_end_enclosure": "Cnt.c",
+    "contact.poly_enclosure": "Cnt.d",
+    "contact.poly_end_enclosure": "Cnt.d",
+    "contact.gate_space": "Cnt.f",
+    "poly_contact.diff_space": "Cnt.e",
+    "poly_contact.pdiff_space": "Cnt.e",
+    "poly_contact.mark_enclosure": None,
+    "implant.enclosure": "pSD.i",
+    "tap.implant_enclosure": "pSD.c1",
+    "thick_oxide.enclosure": "TGO.c",
+    "local.space": "M1.b",
+    "local.contact_end_enclosure": "M1.c1",
+    "local.via_enclosure": "V1.c",
+    "local.via_end_enclosure": "V1.c1",
+    "local.min_area": "M1.d",
+    "local_via.size": "V1.a",
+    "local_via.space": "V1.b",
+    "lower.space": "M2.b",
+    "lower.local_via_enclosure": "M2.c",
+    "lower.local_via_end_enclosure": "M2.c1",
+    "lower.min_area": "M2.d",
+    "via.size": "V2.a",
+    "via.space": "V2.b",
+    "lower.via_enclosure": "V2.c",
+    "lower.via_end_enclosure": "V2.c1",
+    "upper.space": "M3.b",
+    "upper.wide_space": "M3.e",
+    "upper.min_area": "M3.d",
+    "implant.space": "pSD.b",
+    "upper.via_enclosure": "M3.c",
+    "upper.via_end_enclosure": "M3.c1",
+    "resistor.implant_enclosure": ("Rhi.c", "Rhi.e", "Sal.c"),
+    "resistor.salicide_enclosure": "Sal.c",
+    "resistor.contact_gap": "Rhi.d",
+    "resistor.bar_space": None,
+    "resistor.marker_width": None,
+    "resistor.space": "pSD.b",
+}
