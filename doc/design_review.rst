@@ -78,8 +78,84 @@ The table below keeps each finding with its fix and the test or run that covers 
    * - 11
      - On SG13G2 at ss_hot the plan allowed V_PZ to reach 3.0 V while vmax = vddh = 2.7 V. The off PMOS of S1 and S2 then conducts 1 to 21 uA against an I_PZ of 4.8 uA and clips the last peak.
      - Medium
-     - The largest V_PZ is set equal to the lowest vddh, which is 2.7 V on SG13G2 (V_hat 0.769 V, I_PZ 4.35 uA) and 4.5 V on SKY130. The vpz_peak row took these values before the limits were locked.
+     - The largest V_PZ was set equal to the lowest vddh, which is 2.7 V on SG13G2 and 4.5 V on SKY130, and the vpz_peak row took these limits before they were locked. Case 15 later lowered the SG13G2 stimulus to the lowest vgh, with the V_hat and I_PZ given there. The vpz_peak row keeps its locked limit of 2.7 V, which the lower stimulus meets with more margin.
      - The vpz_peak row.
      - SG13G2 kit, analytic model and system bench, not built yet. Open as sice_tile_sg13g2:spec:vpz_peak.
 
 The reviewers also recomputed four budgets and found no failing case in them. These are the quiescent current (HV PMOS body leakage is about 1.2 nA per mm of width at ss_hot), the mismatch area behind the 6% row (30 to 120 um2 per unit at ff_cold), the piezo current scaling, and the 48 Ohm limit on the two transmission gates. The quiescent current is measured by the iq bench, and the mismatch area is that of the sice_bias current reference and distribution. Both exist on SKY130. The piezo scaling comes with the analytic model and the gate limit with the power stage, and neither is built yet.
+
+Later reviews
+-------------
+
+Cases 12 to 21 came from two later readings of the plan, the second of which checked the fixes of the first with small ngspice runs. Every case changed the plan, and none of them eased a requirement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 12
+     - Vibration stops with C_OUT charged to 1.5 V. With the filter resting at 0 V, a dynamic-comparator offset of one sign inside the 10 mV row asserts d_pk at every clock. The state machine then flips and harvests with V_PZ near zero. The bridge closes with no forward current, rcd_out is already low when arming ends, and C_OUT empties through L_S in about 74 us, well before the 250 us time-out. Because no system run starts from rest, no row sees it.
+     - High
+     - d_pk counts only after it has been seen low since blanking ended. A fall of rcd_out that follows a rise seen since S1 and S2 opened ends the harvest, even during arming. Swapped inputs never give that sequence, and the rcd_swapped fault still drains C_OUT through the time-out.
+     - Icarus cases with d_pk resting high and low after blanking, with a harvest whose current ends during arming, and with a harvest that has no forward current. An idle run of the system bench at tt with the comparator resting high, judged by the project row idle_charge.
+     - State machine and system bench, not built yet. Open as brief:case:idle_harvest. Also raised as case 1 of the issue "Cases from a second review of the plan".
+   * - 13
+     - The plan asked that the inductor never be left without a path, yet it put 20 to 50 ns of break-before-make at the hand-over. About 10 mA then flows into the rising inductor node while S1, S2 and the NMOS high side are all off. With about 10 pF the node rises 1 V/ns until the PMOS junction of S1 or S2 clamps it at vmax + 0.7 V. That is 6.2 V on a 5.5 V oxide at ff_cold (113%) and 3.7 V on a 3.3 V oxide on SG13G2 (112%), and it injects substrate current at every harvest. No resizing helps, because the switching order causes it.
+     - High
+     - The high side of the chosen pair closes 20 to 50 ns before S1 and S2 open, and the low side closes 20 to 50 ns after they open. The low-side junction carries the current in between.
+     - The stress row taken on the raw transient, with steps of at most 1 ns around gate edges. The hand-over swept over the allowed dead times at ss_hot and ff_cold, printing the lowest and highest vlp and vln.
+     - Power stage and the ordered driver models of the bench, not built yet. Open as brief:case:handover_order. Also raised as case 2 of the issue "Cases from a second review of the plan".
+   * - 14
+     - The short form began just before the last flip and clocked the comparator only within 0.6 ms of the predicted extrema. An SG13G2 tile that misses the first extremum after a harvest, where V_PZ is only about 0.7 V, never harvests again. A filter tail that outlasts blanking gives a false d_pk 2 to 3 ms after a pulse, while the clock is stopped. Both tiles would pass every row, because the d_pk count was only printed.
+     - High
+     - Each corner gets a second short run, recovery, which goes from a harvest through the first flip after it. In both runs the clock runs everywhere outside blanking. The project row peak_events fails any missing or extra d_pk.
+     - The recovery run at three corners on each kit. peak_events in both runs.
+     - System bench, not built yet. Open as brief:case:peak_events. Also raised as case 3 of the issue "Cases from a second review of the plan".
+   * - 15
+     - At ff_cold vddh equals the oxide rating (5.5 V on SKY130, 3.3 V on SG13G2), and the plan drove the power gates to vddh. During a harvest the drain of the active low-side switch sits near -0.1 V (10 mA in 10 Ohm), so its gate oxide sees 5.6 V (102%). The off PMOS of the transmission gate on that node sees the same, and during the hand-over of case 13 the gates see vddh + 0.85 V. No switch size removes this drop, because the detector needs it.
+     - High
+     - The power gates swing to vgh, the lower of vddh and the oxide rating less 1.0 V (one junction drop and 0.15 V of margin). vgh is 4.5 V on SKY130 and 2.3 V on SG13G2, and vmax stays at vddh. The largest V_PZ is now the lowest vgh, which lowers the SG13G2 stimulus to V_hat 0.655 V and I_PZ 3.70 uA.
+     - The stress row at three corners. The bench parameters come from the Python model, whose tests check them against the ratings.
+     - Driver models and system bench, not built yet. Open as brief:case:gate_high_level. Also raised as case 4 of the issue "Cases from a second review of the plan".
+   * - 16
+     - This case came up while fixing case 13. At the end of a harvest the high side opens 20 to 50 ns before the second low side closes. After an early trip the current left in L_S charges the node through that gap. At 1 mA, 10 pF and 50 ns the node rises 5 V above V_OUT, past vmax.
+     - Medium
+     - The earliest trip of the detector (the designed trip point plus the 3-sigma offset, divided by the resistance of the sensed switch) must leave less than (vmax - V_OUT) C_node / t_dead. That is about 0.6 mA on SKY130 and 0.35 mA on SG13G2.
+     - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress row.
+     - Reverse-current detector, power stage and system bench, not built yet. Open as brief:case:harvest_end_leftover.
+   * - 17
+     - A flip ends with S1 and S2 opening while the bridge is off, after a whole number of microseconds of W. Current left in L_S drives the node up to the PMOS junction clamp. With C_PZ at 14 nF, W = 17 and W = 18 both give 6.14 V (112% of 5.5 V at ff_cold). On SG13G2 an error of 0.4 to 0.6 us gives 3.9 V (119%). The passives of Table I pass only because W = 18 ends 0.08 us before the current crosses zero.
+     - High
+     - W is rounded up to let the current reverse first. The low-side switch of the grounded terminal closes 20 to 50 ns before S1 and S2 open, the other low-side switch 20 to 50 ns after, and both open once the current has died away. A stand-in circuit with this order kept the nodes between -0.66 and 2.89 V, with V_PZ within 1.5% of an ideal flip.
+     - The project row x_cpz_low_stress, which is a last-flip run with C_PZ at 14 nF at ff_cold. The stress row.
+     - State machine, power stage and system bench, not built yet. Open as brief:case:flip_end_order.
+   * - 18
+     - With R_sense at 10 Ohm, the low end of the range in case 3, an 8 mV offset leaves 0.8 mA at the earliest trip. That is above the bound of case 16 on SG13G2 at ff_cold, and the node then clamps near 4.0 V (121% of 3.3 V). On SKY130 10 Ohm meets the bound with no margin.
+     - High
+     - R_sense is sized for each kit from both sides. The earliest trip at ff_cold bounds it from below, and the late-trip budget and the efficiency row at ss_hot bound it from above. On SG13G2 it is at least 16 Ohm.
+     - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress and harvest_efficiency rows.
+     - Reverse-current detector, power stage and system bench, not built yet. Open as brief:case:harvest_end_leftover.
+   * - 19
+     - With clk stopped through blanking, the comparator is held in reset for the first 100 us or so after a harvest, while the filter output sits on its clamp. The stress row then passes whether or not the clamp keeps the input gate within its rating. Without that protection the gate sees 2.78 V on a 1.95 V oxide (143%).
+     - Medium
+     - The clock runs for the first 300 us after every pulse and then stops until blanking ends.
+     - The stress row, taken over the input gates of both comparators.
+     - State machine, peak detector and system bench, not built yet. Open as brief:case:clock_after_pulse.
+   * - 20
+     - The two system faults reran the benches of their rows at all three corners. That costs 12 CPU minutes per fault and kit, 48 minutes in all, which the budget did not hold, and it brought CI to about 80 minutes on two cores.
+     - High
+     - Each system fault names a project row that holds the same figure to the same limit at one corner (ss_hot for gates_shrunk, tt for rcd_swapped), and it costs one last-flip run. The CI budget now includes them.
+     - The two-core CI time, read step by step.
+     - Planted faults and system bench, not built yet. Open as brief:case:system_fault_budget.
+   * - 21
+     - The recovery run began after the harvest, with V_RECT and the filter output near 0 V. The 2 ms filter tail that a harvest leaves never formed, and a blanking time of only 1 ms passed peak_events in both runs.
+     - Medium
+     - The recovery run starts about 50 us before a harvest pulse, with the state machine preset to harvest.
+     - peak_events in the recovery run at three corners on each kit.
+     - System bench, not built yet. Open as brief:case:peak_events.
