@@ -11,7 +11,7 @@ Vload ibias_rcd_load 0 {v_load_load}
 
 * ngspice's first Newton steps found a false point at -0.9 V on pg in one mismatch sample, so we start it near
 * the operating point. The post script still refuses a core current far from the design value.
-.nodeset v(xdut.pg)={vdd-1.0} v(xdut.nb)=0.45
+.nodeset v(xdut.pg)={vdd-pg_start_drop} v(xdut.nb)={nb_start}
 
 .control
 op

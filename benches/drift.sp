@@ -8,7 +8,7 @@ Vosc ibias_osc 0 {v_osc_load}
 Vpgen ibias_pg 0 {v_pgen_load}
 Vtail ibias_rcd_tail 0 {v_tail_load}
 Vload ibias_rcd_load 0 {v_load_load}
-.nodeset v(xdut.pg)={vdd-1.0} v(xdut.nb)=0.45
+.nodeset v(xdut.pg)={vdd-pg_start_drop} v(xdut.nb)={nb_start}
 
 .control
 dc temp -40 85 5

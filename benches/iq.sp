@@ -8,7 +8,7 @@ Vosc ibias_osc 0 {v_osc_load}
 Vpgen ibias_pg 0 {v_pgen_load}
 
 * start ngspice near the reference's operating point, as the bias bench does
-.nodeset v(xdut.xbias.pg)={vdd-1.0} v(xdut.xbias.nb)=0.45
+.nodeset v(xdut.xbias.pg)={vdd-pg_start_drop} v(xdut.xbias.nb)={nb_start}
 
 .control
 op

@@ -11,7 +11,7 @@ Vtail ibias_rcd_tail 0 {v_tail_load}
 Vload ibias_rcd_load 0 {v_load_load}
 
 * the operating point only sets the target; with uic the transient still starts from 0 V on every node
-.nodeset v(xdut.pg)={vdd-1.0} v(xdut.nb)=0.45
+.nodeset v(xdut.pg)={vdd-pg_start_drop} v(xdut.nb)={nb_start}
 
 * ngspice's first Newton steps overflowed in the poly resistor's voltage term in one ff_cold mismatch sample, so
 * the operating point goes straight to gmin stepping

@@ -30,9 +30,11 @@ def intent(block, kit):
 
 
 def bench_params(kit):
+    bench = bias.BENCH[kit.name]
     lines = [f"* Bench parameters of the {kit.name} tile, written by python -m demandbias build; do not edit"]
-    for name, branch in bias.BRANCHES.items():
-        lines.append(f".param v_{name}_load={branch['load']}")
+    for name in bias.BRANCHES:
+        lines.append(f".param v_{name}_load={bench['loads'][name]}")
+    lines.append(f".param pg_start_drop={bench['pg_drop']} nb_start={bench['nb']}")
     return "\n".join(lines) + "\n"
 
 

@@ -23,30 +23,32 @@ def hand_reference(block, kit, temperature=27.0):
 
 
 def simulated_reference(block, kit, folder):
-    loads = "".join(f"V{name} {spec['port']} 0 {{{spec['load']}}}\n" for name, spec in bias.BRANCHES.items())
+    vdd = kit.supplies["vdd"]
+    loads = "".join(f"V{name} {spec['port']} 0 {{{bias.BENCH[kit.name]['loads'][name]}}}\n"
+                    for name, spec in bias.BRANCHES.items())
     deck = (f"* reference current of sice_bias at tt\n{ngspice.models(kit)}.temp 27\n{netlist.subckt(block, kit)}"
             f"Xdut vdd 0 0 {' '.join(spec['port'] for spec in bias.BRANCHES.values())} core sice_bias\n"
-            f".param vdd=1.8\nVvdd vdd 0 {{vdd}}\nVcore vdd core 0\n{loads}"
+            f".param vdd={vdd}\nVvdd vdd 0 {{vdd}}\nVcore vdd core 0\n{loads}"
             ".control\nop\nlet core = i(vcore)\necho \"core_current = $&core\"\n.endc\n.end\n")
-    core = ngspice.values(ngspice.run(deck, folder), ["core_current"])["core_current"]
+    core = ngspice.values(ngspice.run(deck, folder, kit=kit), ["core_current"])["core_current"]
     return core / 2
 
 
-def test_reference_current_matches_its_equation(sky130, tmp_path):
-    block = bias.describe(sky130)
-    hand = hand_reference(block, sky130)
-    simulated = simulated_reference(block, sky130, tmp_path)
+def test_reference_current_matches_its_equation(kit, tmp_path):
+    block = bias.describe(kit)
+    hand = hand_reference(block, kit)
+    simulated = simulated_reference(block, kit, tmp_path)
     assert 20e-9 < hand < 80e-9
     assert 0.75 < simulated / hand < 1.33, (simulated, hand)
 
 
-def test_hand_reference_moves_with_the_ratio_and_resistor(sky130):
-    block = bias.describe(sky130)
-    base = hand_reference(block, sky130)
+def test_hand_reference_moves_with_the_ratio_and_resistor(kit):
+    block = bias.describe(kit)
+    base = hand_reference(block, kit)
     block.resistors[0].segments *= 2
-    assert hand_reference(block, sky130) == pytest.approx(base / 2)
+    assert hand_reference(block, kit) == pytest.approx(base / 2)
     block.device("mn_ratio").fingers *= 8
-    assert hand_reference(block, sky130) == pytest.approx(base, rel=1e-9)
+    assert hand_reference(block, kit) == pytest.approx(base, rel=1e-9)
 
 
 def test_run_fails_without_a_value(tmp_path):

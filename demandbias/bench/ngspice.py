@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|could not find", re.I | re.M)
 
@@ -14,23 +14,53 @@ class SpiceError(RuntimeError):
     pass
 
 
-def models(kit, corner="tt"):
+SG13G2_LIBRARIES = {"tt": ("mos_tt", "res_typ"), "tt_mm": ("mos_tt_mismatch", "res_typ_mismatch")}
+SG13G2_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
+
+
+def _kit_root(kit):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
-    if kit.name != "sky130":
-        raise SpiceError(f"no model library is known for kit {kit.name}")
-    library = Path(root, "sky130A/libs.tech/combined/sky130.lib.spice")
-    if not library.is_file():
-        raise SpiceError(f"the kit's model library is missing under PDK_ROOT")
-    return f".lib {library} {corner}\n"
+    folder = Path(root, {"sky130": "sky130A", "sg13g2": "ihp-sg13g2"}.get(kit.name, kit.name))
+    if kit.name not in ("sky130", "sg13g2") or not folder.is_dir():
+        raise SpiceError(f"no model library is known for kit {kit.name} under PDK_ROOT")
+    return folder
 
 
-def run(deck, folder, timeout=300):
+def models(kit, corner="tt"):
+    """The deck lines that load the kit's models at a corner (tt, or tt_mm with mismatch)."""
+    root = _kit_root(kit)
+    if kit.name == "sky130":
+        library = root / "libs.tech/combined/sky130.lib.spice"
+        if not library.is_file():
+            raise SpiceError("the kit's model library is missing under PDK_ROOT")
+        return f".lib {library} {corner}\n"
+    if corner not in SG13G2_LIBRARIES:
+        raise SpiceError(f"no corner {corner!r} is set up for kit {kit.name}")
+    folder = root / "libs.tech/ngspice/models"
+    mos, res = SG13G2_LIBRARIES[corner]
+    lines = [f".lib {folder / 'cornerMOSlv.lib'} {mos}", f".lib {folder / 'cornerMOShv.lib'} {mos}",
+             f".lib {folder / 'cornerRES.lib'} {res}"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(kit=None):
+    """ngspice start-up lines; SG13G2's transistors and resistors are compiled models that must be loaded first."""
+    text = SPICEINIT
+    if kit is None or kit.name == "sky130":
+        text += "set ngbehavior=hsa\n"
+    elif kit.name == "sg13g2":
+        folder = _kit_root(kit) / "libs.tech/ngspice/osdi"
+        text += "".join(f"osdi '{folder / name}.osdi'\n" for name in SG13G2_OSDI)
+    return text
+
+
+def run(deck, folder, timeout=300, kit=None):
     """Run one deck in folder and return what ngspice printed; any error or a missing value is a failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(spiceinit(kit))
     path = folder / "deck.sp"
     path.write_text(deck)
     try:

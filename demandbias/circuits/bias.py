@@ -5,12 +5,19 @@ from .description import Block, Cluster, Device, Group, Resistor
 # vdd_core feeds only the reference core's PMOS, so that a bench can read the reference current; the tile ties it to vdd
 PORTS = ("vdd", "vss", "en_rcd", "ibias_osc", "ibias_pg", "ibias_rcd_tail", "ibias_rcd_load", "vdd_core")
 
-# Output branches: nominal current in units of the reference unit, and the voltage each is loaded at in the benches
+# Output branches and their nominal current in units of the reference unit
 BRANCHES = {
-    "osc": {"port": "ibias_osc", "ratio": 2, "load": 0.5, "burst": False},
-    "pgen": {"port": "ibias_pg", "ratio": 2, "load": 0.5, "burst": False},
-    "tail": {"port": "ibias_rcd_tail", "ratio": 20, "load": 0.8, "burst": True},
-    "load": {"port": "ibias_rcd_load", "ratio": 20, "load": "vdd/2", "burst": True},
+    "osc": {"port": "ibias_osc", "ratio": 2, "burst": False},
+    "pgen": {"port": "ibias_pg", "ratio": 2, "burst": False},
+    "tail": {"port": "ibias_rcd_tail", "ratio": 20, "burst": True},
+    "load": {"port": "ibias_rcd_load", "ratio": 20, "burst": True},
+}
+
+# Bench operating points per kit: the voltage that each output is loaded at, where the block that it feeds will hold
+# it, and the start of ngspice's operating-point search (pg below vdd, and nb), near the reference's own point
+BENCH = {
+    "sky130": {"loads": {"osc": 0.5, "pgen": 0.5, "tail": 0.8, "load": "vdd/2"}, "pg_drop": 1.0, "nb": 0.45},
+    "sg13g2": {"loads": {"osc": 0.3, "pgen": 0.3, "tail": 0.5, "load": "vdd/2"}, "pg_drop": 0.3, "nb": 0.18},
 }
 CORE_UNITS = 2
 FINGERS_PER_UNIT = 1
@@ -33,15 +40,15 @@ SIZES = {
         "switch": {"width": 4000, "length": 500},
     },
     "sg13g2": {
-        "unit_p": {"width": 6000, "mirror": 20000, "cascode": 600},
-        "unit_n": {"width": 4000, "length": 4000},
+        "unit_p": {"width": 6000, "mirror": 10000, "cascode": 130},
+        "unit_n": {"width": 1000, "length": 4000},
         "ratio": 8,
-        "resistor": {"width": 500, "length": 35000, "segments": 10},
-        "sense_p": {"width": 1000, "length": 20000},
-        "sense_n": {"width": 1000, "length": 20000, "count": 4},
-        "kick_inverter": {"p_width": 4000, "p_length": 500, "n_width": 1000, "n_length": 1000},
-        "kick": {"width": 2000, "length": 500},
-        "inverter": {"p_width": 840, "n_width": 420, "length": 500},
+        "resistor": {"width": 500, "length": 36000, "segments": 12},
+        "sense_p": {"width": 1000, "length": 2000},
+        "sense_n": {"width": 300, "length": 130, "count": 5},
+        "kick_inverter": {"p_width": 2000, "p_length": 500, "n_width": 1000, "n_length": 8000},
+        "kick": {"width": 300, "length": 130},
+        "inverter": {"p_width": 600, "n_width": 300, "length": 130},
         "switch": {"width": 4000, "length": 500},
     },
 }

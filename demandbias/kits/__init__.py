@@ -25,6 +25,7 @@ class Kit:
         self.size_suffix = module.SIZE_SUFFIX
         self.layers = dict(module.LAYERS)
         self.layer_roles = dict(module.LAYER_ROLES)
+        self.supplies = dict(module.SUPPLIES)
         self.parts = dict(module.PARTS)
         self.devices = dict(module.DEVICES)
         self.resistors = dict(getattr(module, "RESISTORS", {}))

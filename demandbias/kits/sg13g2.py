@@ -69,6 +69,9 @@ LAYER_ROLES = {
     "salicide_block": "SalBlock.drawing",
 }
 
+# Nominal supplies in V: the control supply and the gate-drive supply of the power devices
+SUPPLIES = {"vdd": 1.2, "vddh": 3.0}
+
 # The device role that each part of a block takes on this kit
 PARTS = {
     "control_n": "sg13_lv_nmos",
@@ -78,26 +81,27 @@ PARTS = {
     "high_value_resistor": "rhigh",
 }
 
-# Device role -> kit model and the layers that make it. The HV gates stop at the shortest length for which the
-# SG13G2 Process Specification (sections 2.4 and 2.5) rates the oxide at 3.3 V.
+# Device role -> kit model and the layers that make it. The kit's LV models hold for lengths up to 10 um. A finger
+# is at least as wide as a contact in its diffusion, since the primitive draws no dogbone. The HV gates stop at the
+# shortest length for which the SG13G2 Process Specification (sections 2.4 and 2.5) rates the oxide at 3.3 V.
 DEVICES = {
     "sg13_lv_nmos": {
         "model": "sg13_lv_nmos",
         "polarity": "n",
         "implant": "n_implant",
         "thick_oxide": False,
-        "min_w": 150,
+        "min_w": 300,
         "min_l": 130,
-        "max_l": 20000,
+        "max_l": 10000,
     },
     "sg13_lv_pmos": {
         "model": "sg13_lv_pmos",
         "polarity": "p",
         "implant": "p_implant",
         "thick_oxide": False,
-        "min_w": 150,
+        "min_w": 300,
         "min_l": 130,
-        "max_l": 20000,
+        "max_l": 10000,
     },
     "sg13_hv_nmos": {
         "model": "sg13_hv_nmos",

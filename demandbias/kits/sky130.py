@@ -55,6 +55,9 @@ LAYER_ROLES = {
     "thick_oxide": None,
 }
 
+# Nominal supplies in V: the control supply and the gate-drive supply of the power devices
+SUPPLIES = {"vdd": 1.8, "vddh": 5.0}
+
 # The device role that each part of a block takes on this kit
 PARTS = {"control_n": "nfet_01v8", "control_p": "pfet_01v8", "high_value_resistor": "res_xhigh_po"}
 

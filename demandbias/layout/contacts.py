@@ -54,7 +54,7 @@ def local_stack(kit, local_rect, horizontal=True):
         grow_y = kit.snap(max(0, height - local_rect.height) / 2)
         grown = local_rect.grown(grow_x, grow_y)
         while grown.width * grown.height < rule("local.min_area"):
-            grown = grown.grown(kit.grid, 0) if along else grown.grown(0, kit.grid)
+            grown = grown.grown(kit.grid, 0) if horizontal else grown.grown(0, kit.grid)
         if (grown.x1, grown.y1, grown.x2, grown.y2) != (local_rect.x1, local_rect.y1, local_rect.x2, local_rect.y2):
             landing = grown
         ends = (end, side) if along else (side, end)
@@ -75,18 +75,16 @@ def local_to_lower(drawing, local_rect, net, horizontal=True):
 
 
 def lower_pad(kit, span, horizontal=True):
-    """The lower-metal pad over a span of local vias: enclosed on all sides, more at the ends, and no smaller than the area rule."""
+    """The lower-metal pad over a span of local vias: enclosed on all sides, more at the ends, and no smaller than the
+    area rule. A horizontal pad (over a source or drain) grows sideways to meet the area, so that it keeps its
+    distance to the other end of a short finger; a vertical one (over a gate head) grows up and down."""
     side, end = kit.rule("lower.local_via_enclosure"), kit.rule("lower.local_via_end_enclosure")
     if horizontal:
         pad = Rect(span.x1 - side, span.y1 - end, span.x2 + side, span.y2 + end)
     else:
         pad = Rect(span.x1 - end, span.y1 - side, span.x2 + end, span.y2 + side)
-    grow = kit.grid
     while pad.width * pad.height < kit.rule("lower.min_area"):
-        if pad.width >= pad.height:
-            pad = Rect(pad.x1, pad.y1 - grow, pad.x2, pad.y2 + grow)
-        else:
-            pad = Rect(pad.x1 - grow, pad.y1, pad.x2 + grow, pad.y2)
+        pad = pad.grown(kit.grid, 0) if horizontal else pad.grown(0, kit.grid)
     return pad
 
 

@@ -145,9 +145,13 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
     for index, (columns, net) in enumerate(zip(row.rows, gate_nets)):
         active = [finger for device, finger in columns if device is not DUMMY]
         pads = [finger.gate_pads[0] for finger in active]
-        drawing.box("lower", _strap(drawing, active[0], pads), net)
-        middle = active[len(active) // 2]
-        row.pins.append(Pin(net, middle.gate_pads[0], "down" if index == 0 else "up"))
+        direction = "down" if index == 0 else "up"
+        strap = _strap(drawing, active[0], pads)
+        if strap is None:
+            row.pins += [Pin(net, pad, direction) for pad in pads]
+        else:
+            drawing.box("lower", strap, net)
+            row.pins.append(Pin(net, active[len(active) // 2].gate_pads[0], direction))
 
     for index, columns in enumerate(row.rows):
         for column, (device, finger) in enumerate(columns):
@@ -166,14 +170,15 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
 
 def _strap(drawing, finger, pads):
     """The gate strap across a row at its pads' height, or as thin as a via's landing where a pad grown for its area
-    would come too close to the source and drain pads that it crosses."""
+    would come too close to the source and drain pads that it crosses. A gate too short for either gets no strap,
+    and each finger's gate then drops to the channel on its own."""
     space = drawing.rule("lower.space")
     pad = pads[0]
     if pad.y1 - finger.source_pad.y2 < space or finger.drain_pad.y1 - pad.y2 < space:
         half = drawing.rule("local_via.size") // 2 + drawing.rule("lower.local_via_enclosure")
         pad = Rect(pad.x1, pad.cy - half, pad.x2, pad.cy + half)
         if pad.y1 - finger.source_pad.y2 < space or finger.drain_pad.y1 - pad.y2 < space:
-            raise LayoutError(f"a gate of {finger.lengths} nm leaves no room for its strap between the source and drain pads")
+            return None
     return Rect(pads[0].x1, pad.y1, pads[-1].x2, pad.y2)
 
 
