@@ -1,6 +1,6 @@
 # demandbias
 
-demandbias draws matched layout primitives with klayout.db on each kit's layer map: unit-finger mirrors, interdigitated and common-centroid pairs, switch arrays, dummy rows and guard rings. From these primitives it builds the bias and sensing tile of a synchronous inversion and charge extraction (SICE) interface for piezoelectric harvesters. One Python description gives each kit's netlist and layout, on SKY130 now and on SG13G2 later.
+demandbias draws matched layout primitives with klayout.db on each kit's layer map: unit-finger mirrors, interdigitated and common-centroid pairs, switch arrays, dummy rows and guard rings. From these primitives it builds the bias and sensing tile of a synchronous inversion and charge extraction (SICE) interface for piezoelectric harvesters. One Python description gives each kit's netlist and layout, on SKY130 and on SG13G2.
 
 ## Getting started
 
@@ -11,9 +11,11 @@ make
 make test
 ```
 
-`make` builds the tile's layouts and netlists from source. It builds SKY130 now, and will build both kits once SG13G2 exists. `make test` runs every test with pytest and then `signoff run` on each configuration.
+`make` builds the tile's layouts and netlists from source on both kits, and extracts each SG13G2 cell with klayout-pex. `make test` runs every test with pytest, then the SG13G2 kit's own KLayout LVS deck on each SG13G2 cell, and then `signoff run` on both configurations side by side.
 
-The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. The layout code draws with klayout.db (the PyPI package klayout). The test extra adds pytest, gdstk and scipy: the tests read the GDS back with gdstk and take physical constants from scipy. To use a virtual environment, pass its interpreter to make, as CI does:
+PDK_ROOT must name the folder that holds both kits, sky130A and ihp-sg13g2. PYTHON_EXE must name a Python that has the klayout module, which runs the SG13G2 KLayout LVS deck.
+
+The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. klayout-pex installs only on Python 3.12, so it lives in an environment of its own, `.venv-kpex`, which `.ci/run` makes from the machine's Python 3.12. The extraction finds it there, or through KPEX_EXE. The layout code draws with klayout.db (the PyPI package klayout). The test extra adds pytest, gdstk and scipy: the tests read the GDS back with gdstk and take physical constants from scipy. To use a virtual environment, pass its interpreter to make, as CI does:
 
 ```
 python3 -m venv .venv
@@ -24,20 +26,21 @@ make test PYTHON=.venv/bin/python
 
 ## Tools
 
-The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30 and the sign-off command `signoff`. The project needs them and does not ship them.
+The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30, Python 3.12 for klayout-pex, and the sign-off command `signoff`. The project needs them and does not ship them.
 
-`signoff run signoff/sice_tile_sky130.toml` is the project's sign-off of the SKY130 tile. The configuration also holds the project's own crossing corners (slow and cold, fast and hot at low supply, and the passives against the transistors), which only the project's own rows use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
+`signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` are the project's sign-off of the tile on each kit. On SKY130 signoff extracts the layout with Magic. On SG13G2 it signs off on the netlist that klayout-pex wrote. Each configuration also holds the project's own crossing corners (slow and cold, fast and hot at low supply, and the passives against the transistors), which only the project's own rows use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
 
-CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python environment in .venv, builds, and runs `make test`, whose status is the result of the run. At the end it prints signoff/pending and the wall time of each step.
+CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python environment in .venv and klayout-pex in .venv-kpex, builds, and runs `make test`, whose status is the result of the run. At the end it prints signoff/pending and the wall time of each step.
 
 ## Repository
 
 | Folder | Contents | State |
 |---|---|---|
-| demandbias/kits | Layer maps, recognition layers and rule values of each kit | SKY130, with SG13G2 planned |
+| demandbias/kits | Layer maps, recognition layers and rule values of each kit, and the roles that the primitives draw with | SKY130 and SG13G2 |
 | demandbias/layout | Layout primitives | In use |
-| demandbias/circuits | One module per block, and the tile floorplan | sice_bias and sice_tile on SKY130, the other blocks planned |
+| demandbias/circuits | One module per block, and the tile floorplan | sice_bias and sice_tile on both kits, the other blocks planned |
 | demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
+| demandbias/pex.py, demandbias/klayout_lvs.py | klayout-pex extraction of the SG13G2 cells, and the SG13G2 kit's KLayout LVS deck | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
 | benches | ngspice decks, one set for both kits | iq on the tile, and bias, drift and startup on the bias block; the others planned |
