@@ -307,15 +307,20 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--build", default="build", help="the build folder (default: build)")
     args = parser.parse_args(argv)
+    return each_cell(args.cells, lambda cell: f"layout matches schematic ({run(cell, args.build)})", LvsError)
+
+
+def each_cell(cells, action, failure):
+    """Runs action on every cell, printing its result or its error; the status is 1 if any cell failed."""
     failed = 0
-    for cell in args.cells:
+    for cell in cells:
         try:
-            run_folder = run(cell, args.build)
-        except LvsError as error:
+            result = action(cell)
+        except failure as error:
             print(f"error: {cell}: {error}", file=sys.stderr)
             failed += 1
         else:
-            print(f"{cell}: layout matches schematic ({run_folder})")
+            print(f"{cell}: {result}")
     return 1 if failed else 0
 
 

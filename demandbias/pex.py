@@ -8,7 +8,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from .klayout_lvs import LvsError, cards, check_match, fresh_folder, instance, reader_schematic, run_logged, subckts
+from .klayout_lvs import (LvsError, cards, check_match, each_cell, fresh_folder, instance, reader_schematic, run_logged,
+                          subckts)
 
 KIT = "sg13g2"
 PDK = "ihp-sg13g2"
@@ -252,16 +253,7 @@ def main(argv=None):
     if args.kit != KIT:
         print(f"error: unknown kit '{args.kit}'; klayout-pex runs on {KIT} only", file=sys.stderr)
         return 2
-    failed = 0
-    for cell in args.cells:
-        try:
-            netlist = extract(cell, args.build, args.mode)
-        except PexError as error:
-            print(f"error: {cell}: {error}", file=sys.stderr)
-            failed += 1
-        else:
-            print(f"{cell}: wrote {netlist}")
-    return 1 if failed else 0
+    return each_cell(args.cells, lambda cell: f"wrote {extract(cell, args.build, args.mode)}", PexError)
 
 
 if __name__ == "__main__":

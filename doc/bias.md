@@ -1,6 +1,6 @@
 # Bias block (sice_bias)
 
-sice_bias holds the nanoampere current reference of the tile and the mirrored distribution that feeds the other blocks. It is described once in `demandbias/circuits/bias.py`, and the netlist, layout and matching intent all come from that description.
+sice_bias holds the nanoampere current reference of the tile and the mirrored distribution that feeds the other blocks. It is described once in `demandbias/circuits/bias.py`, and the netlist, layout and matching intent of both kits come from that description. The sections below give the design and the SKY130 figures, and the section SG13G2 gives what differs on that kit.
 
 ## Reference
 
@@ -70,6 +70,62 @@ The crossings were run once outside CI with `signoff sim signoff/sice_tile_sky13
 Every row holds at every crossing, and the reference starts from zero current at each. ss_cold is where the first start-up failed (see below), so it keeps the row x_ss_cold_startup in CI.
 
 The start-up was also run over mismatch, outside CI, with `signoff sim signoff/sice_tile_sky130.toml startup --corner CORNER --samples 20` at all seven corners on 2026-12-20. Every sample started, in 6.3 to 8.9 us at six corners and 12.5 to 21.6 us at ss_cold. One ff_cold sample first failed to run at all, because ngspice's first Newton steps of the operating point (which sets the bench's target current) overflowed in the poly resistor's voltage term. The bench now goes straight to gmin stepping for its operating point, and all 20 samples run.
+
+## SG13G2
+
+The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with sizes of its own for vdd 1.2 V (1.08 to 1.32 V). The sizes came from a schematic sizing study over all seven corners, run outside the repository with the kit's models. Its decks were not kept, so its figures below are marked as such.
+
+| Part | SKY130 | SG13G2 | Why it differs |
+|---|---|---|---|
+| Mirror unit, W/L | 6/20 um | 6/10 um | The kit's LV models hold only up to L = 10 um. In weak inversion a 6/10 um unit still holds its branch within 1% of its ratio. |
+| Cascode, W/L | 6/0.6 um | 6/0.13 um | Length changes neither headroom nor matching here. The short cascode halves the gate leakage of the switched-off burst cascodes into nb (see Hazards). |
+| mn_ref, mn_ratio unit | 4/4 um | 1/4 um | Long SG13G2 NMOS have a very low threshold, so the narrower pair lifts nb to 0.17 to 0.25 V and keeps mn_ref's drain voltage at hot corners. |
+| r_ref | 12 bars of 0.69 x 35.3 um, xhigh_po | 12 bars of 0.5 x 36 um, rhigh | rhigh is 1.36 kOhm per square and at least 0.5 um wide. |
+| Start-up sense stack | 4 x 1/20 um | 5 x 0.3/0.13 um | A long NMOS stack clamped sense at 0.6 V, so the kick never let go. Minimum length gives the highest threshold. |
+| mp_sense | 1/20 um | 1/2 um | It must hold sense within about 20 mV of vdd against the stack's leakage at ff and 85 C. |
+| Kick inverter, P and N | 4/0.5 and 1/1 um | 2/0.5 and 1/8 um | The long NMOS gate is the capacitance that holds sense low while the supply ramps. |
+| mn_kick, enable inverter | 2/0.5, 0.84 and 0.42/0.5 um | 0.3/0.13, 0.6 and 0.3/0.13 um | Minimum length leaks least at ff and 85 C (0.4 nA against 25 nA for a 2/0.5 um kick). |
+
+At 1.2 V the unit carries about 25 nA at tt, so the burst is 1 uA as on SKY130. The bench loads differ because the SG13G2 consumers will sit lower: osc and pgen at 0.3 V (an NMOS diode at two units), tail at 0.5 V (the source of a PMOS pair whose gates are at 0 V), and load at vdd/2. In the sizing study every branch held 1% of its ratio from 0 V up to 0.94 V at ss_hot and 1.08 V.
+
+The reference current follows the same equation. At the kit's nominal 1.36 kOhm per square the string is 1.18 MOhm and Ut ln K / R gives 45.8 nA per core branch at 27 C. The schematic at tt gives 51.2 nA with the burst off, 12% more, because the model's bars read about 19% above the nominal sheet value (the model takes 0.08 um off the drawn width), which DIBL in mn_ratio partly offsets. `tests/test_reference.py` runs this comparison on both kits.
+
+### Layout on SG13G2
+
+The primitives keep their shape. SG13G2 has no local interconnect, so the metal stack moves up by one: Metal1 lands on the contacts, Metal2 carries the pads, drops and straps, and Metal3 the channel tracks. Three rules of the kit changed details of the drawing. The pSD of neighbouring PMOS fingers would stand closer than pSD.b, so each finger's pSD fills its whole pitch and they merge. The 0.144 um2 area rule of Metal2 makes the source and drain pads of a narrow finger wider than its diffusion, so the gate contact moves out until its pad and drop clear them. The 0.13 um cascodes leave no room for a gate strap between their source and drain pads, so each cascode gate drops to the channel on its own. The rhigh string is one GatPoly bar per segment with one contact row at each head, 0.2 um from the salicide block, which is the least and the most that Rhi.d allows, and PolyRes covers each body exactly, because the kit's LVS deck takes l from it.
+
+Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 936 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out mn_ref's two rail-tied dummies, as netgen does.
+
+### Results on SG13G2
+
+Every figure below is after klayout-pex's extraction, from `signoff run signoff/sice_tile_sg13g2.toml --only lvs,pex,spec` on 2026-12-20, except where a row says otherwise.
+
+| Row | Limit | tt | ss_hot | ff_cold | Smallest margin |
+|---|---|---|---|---|---|
+| iq (sice_tile, en_rcd low) | at most 500 nA | 210.8 nA | 217.2 nA | 213.4 nA | 283 nA |
+| startup (own row) | at most 1000 us | 4.9 us | 5.8 us | 4.2 us | 994 us |
+
+bias_mismatch and its mirror_double fault are the next step on SG13G2 and are not in the configuration yet, so the row stays open. A preview ran the bias bench with 40 mismatch samples on the extracted netlist, with `signoff sim` from a scratch copy of the configuration that adds the bias bench, on 2026-12-20. It gave mean minus and plus 3 sigma of -2.40 / +2.94% at tt, -1.74 / +2.64% at ss_hot and -2.94 / +3.80% at ff_cold, and a burst of 1.00 uA at tt (tail plus load, mean of the 40 samples).
+
+### Crossings on SG13G2
+
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_sg13g2.toml BENCH --corner CORNER` on 2026-12-20, for the startup and iq benches on the extracted netlists.
+
+| Corner | Process, temperature, vdd, passives | iq | startup |
+|---|---|---|---|
+| ss_cold | ss, -40 C, 1.08 V, wcs | 102.4 nA | 6.6 us |
+| ff_hot_low | ff, 85 C, 1.08 V, bcs | 416.4 nA | 6.4 us |
+| ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | 4.2 us |
+| ss_rlow | ss, 27 C, 1.2 V, bcs | 269.0 nA | 5.9 us |
+
+The reference starts at every crossing. iq is highest at ff_hot_low, where the always-on units carry about 49 nA each and leakage adds about 30 nA, leaving 84 nA to the limit.
+
+### Hazards on SG13G2
+
+- At ss_cold the minimum-length sense stack passes femtoamperes, less than mp_sense's off-state leakage, so sense is not defined at DC in the zero-current state. Start-up relies on the kick inverter's NMOS gate holding sense low while the supply ramps. It started for ramps of 1 us, 10 us, 100 us and 1 ms in the sizing study, and in CI the start-up bench runs the 10 us ramp on the extracted netlist.
+- The switched-off burst cascodes have their gates on nb and their channels at vdd, so gate current through the thin oxide flows into nb. With en_rcd low the reference rose by 1.6% at tt and up to 6.4% at ff_rhigh in the sizing study, and osc and pgen move with it. The bias bench measures with the burst on, so the matching row does not see this. A burst switch on the source side would remove it, at the cost of a series device in every matched branch.
+- Long SG13G2 NMOS in weak inversion show strong DIBL. The core current moves from 84 to 88 nA between 1.08 and 1.32 V in the sizing study.
+- rhigh has a temperature coefficient of about -2300 ppm/K, which adds to the PTAT slope. The drift stretch row reads 5709 ppm/C at tt in the scratch run above.
 
 ## Design history
 
