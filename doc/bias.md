@@ -94,16 +94,17 @@ The reference current follows the same equation. At the kit's nominal 1.36 kOhm 
 
 The primitives keep their shape. SG13G2 has no local interconnect, so the metal stack moves up by one: Metal1 lands on the contacts, Metal2 carries the pads, drops and straps, and Metal3 the channel tracks. Three rules of the kit changed details of the drawing. The pSD of neighbouring PMOS fingers would stand closer than pSD.b, so each finger's pSD fills its whole pitch and they merge. The 0.144 um2 area rule of Metal2 makes the source and drain pads of a narrow finger wider than its diffusion, so the gate contact moves out until its pad and drop clear them. The 0.13 um cascodes leave no room for a gate strap between their source and drain pads, so each cascode gate drops to the channel on its own. The rhigh string is one GatPoly bar per segment with one contact row at each head, 0.2 um from the salicide block, which is the least and the most that Rhi.d allows, and PolyRes covers each body exactly, because the kit's LVS deck takes l from it.
 
-Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 936 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out mn_ref's two rail-tied dummies, as netgen does.
+Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out mn_ref's two rail-tied dummies, as netgen does.
 
 ### Results on SG13G2
 
-Every figure below is after klayout-pex's extraction, from `signoff run signoff/sice_tile_sg13g2.toml --only lvs,pex,spec` on 2026-12-20, except where a row says otherwise.
+Every figure below is after klayout-pex's extraction, from `signoff run signoff/sice_tile_sg13g2.toml` on 2026-12-20 (SIGNOFF OPEN, with lock, drc, lvs, pex and these rows passing).
 
 | Row | Limit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|---|
 | iq (sice_tile, en_rcd low) | at most 500 nA | 210.8 nA | 217.2 nA | 213.4 nA | 283 nA |
 | startup (own row) | at most 1000 us | 4.9 us | 5.8 us | 4.2 us | 994 us |
+| ref_drift (stretch) | at most 500 ppm/C | 5709 | 5719 | 5796 | missed, PTAT with a negative-TC resistor |
 
 bias_mismatch and its mirror_double fault are the next step on SG13G2 and are not in the configuration yet, so the row stays open. A preview ran the bias bench with 40 mismatch samples on the extracted netlist, with `signoff sim` from a scratch copy of the configuration that adds the bias bench, on 2026-12-20. It gave mean minus and plus 3 sigma of -2.40 / +2.94% at tt, -1.74 / +2.64% at ss_hot and -2.94 / +3.80% at ff_cold, and a burst of 1.00 uA at tt (tail plus load, mean of the 40 samples).
 
@@ -125,7 +126,7 @@ The reference starts at every crossing. iq is highest at ff_hot_low, where the a
 - At ss_cold the minimum-length sense stack passes femtoamperes, less than mp_sense's off-state leakage, so sense is not defined at DC in the zero-current state. Start-up relies on the kick inverter's NMOS gate holding sense low while the supply ramps. It started for ramps of 1 us, 10 us, 100 us and 1 ms in the sizing study, and in CI the start-up bench runs the 10 us ramp on the extracted netlist.
 - The switched-off burst cascodes have their gates on nb and their channels at vdd, so gate current through the thin oxide flows into nb. With en_rcd low the reference rose by 1.6% at tt and up to 6.4% at ff_rhigh in the sizing study, and osc and pgen move with it. The bias bench measures with the burst on, so the matching row does not see this. A burst switch on the source side would remove it, at the cost of a series device in every matched branch.
 - Long SG13G2 NMOS in weak inversion show strong DIBL. The core current moves from 84 to 88 nA between 1.08 and 1.32 V in the sizing study.
-- rhigh has a temperature coefficient of about -2300 ppm/K, which adds to the PTAT slope. The drift stretch row reads 5709 ppm/C at tt in the scratch run above.
+- rhigh has a temperature coefficient of about -2300 ppm/K in the kit's model, which adds to the PTAT slope, so the drift stretch row reads over 5700 ppm/C.
 
 ## Design history
 
