@@ -145,4 +145,14 @@ Two layout and bench problems came up on the way. The first array drew each unit
 
 In the same run on this 8-core machine, the spec check took 134 s and the faults check 85 s of wall time, and the whole `signoff run` took 221 s wall. An earlier run of the same rows took 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
 
-A whole `.ci/run` on a clean clone, held to two cores with `taskset -c 0,1` on 2026-12-20 (before the startup bench went to gmin stepping for its operating point), took 10 min 35 s: 34 s for the Python environment, 1 s to build, 41 s for pytest, and the rest for `signoff run`, whose spec check took 321 s and faults check 235 s. That leaves about 49 minutes of the hour for the blocks still to come.
+A whole `.ci/run` of both kits on a clean clone, with an empty HOME and held to two cores with `taskset -c 0,1`, took 15 min 11 s on 2026-12-20. The steps took 28 s for the Python environment, 42 s to install klayout-pex, 110 s to build both kits and extract the SG13G2 cells, and 731 s for `make test`. Within that, pytest took 85 s, the kit's KLayout LVS deck about 20 s, and the two `signoff run`s then ran side by side.
+
+| Check | SKY130 | SG13G2 |
+|---|---|---|
+| drc | 28 s | 63 s |
+| lvs | 6 s | 41 s |
+| pex | 46 s | 41 s |
+| spec | 380 s | 65 s |
+| faults | 247 s | none listed yet |
+
+SKY130's spec and faults checks set the length of the run. The architecture's budget table gives SG13G2 35 CPU minutes for all its checks and faults, and the bias rows so far take a few, because its spec check has no mismatch runs yet. The hour leaves about 45 minutes for the blocks still to come.
