@@ -155,4 +155,4 @@ A whole `.ci/run` of both kits on a clean clone, with an empty HOME and held to 
 | spec | 380 s | 65 s |
 | faults | 247 s | none listed yet |
 
-SKY130's spec and faults checks set the length of the run. The architecture's budget table gives SG13G2 35 CPU minutes for all its checks and faults, and the bias rows so far take a few, because its spec check has no mismatch runs yet. The hour leaves about 45 minutes for the blocks still to come.
+SKY130's spec and faults checks set the length of the run. The architecture's budget table gives SG13G2 35 CPU minutes for all its checks and faults, and its checks so far take about four minutes of wall time beside SKY130, because its spec check has no mismatch runs yet. The hour leaves about 45 minutes for the blocks still to come.
