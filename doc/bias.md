@@ -81,7 +81,7 @@ The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with 
 | Cascode, W/L | 6/0.6 um | 6/0.13 um | Length changes neither headroom nor matching here. The short cascode halves the gate leakage of the switched-off burst cascodes into nb (see Hazards). |
 | mn_ref, mn_ratio unit | 4/4 um | 1/4 um | Long SG13G2 NMOS have a very low threshold, so the narrower pair lifts nb to 0.17 to 0.25 V and keeps mn_ref's drain voltage at hot corners. |
 | r_ref | 12 bars of 0.69 x 35.3 um, xhigh_po | 12 bars of 0.5 x 36 um, rhigh | rhigh is 1.36 kOhm per square and at least 0.5 um wide. |
-| Start-up sense stack | 4 x 1/20 um | 5 x 0.3/0.13 um | A long NMOS stack clamped sense at 0.6 V, so the kick never let go. Minimum length gives the highest threshold. |
+| Start-up sense stack | 4 x 1/20 um | 5 x 0.3/0.13 um | A long NMOS stack clamped sense at 0.6 V, so the kick never let go. Minimum length gives the highest threshold. The study used 0.15 um, but the primitive draws no finger narrower than a contact in its diffusion. |
 | mp_sense | 1/20 um | 1/2 um | It must hold sense within about 20 mV of vdd against the stack's leakage at ff and 85 C. |
 | Kick inverter, P and N | 4/0.5 and 1/1 um | 2/0.5 and 1/8 um | The long NMOS gate is the capacitance that holds sense low while the supply ramps. |
 | mn_kick, enable inverter | 2/0.5, 0.84 and 0.42/0.5 um | 0.3/0.13, 0.6 and 0.3/0.13 um | Minimum length leaks least at ff and 85 C (0.4 nA against 25 nA for a 2/0.5 um kick). |
@@ -94,7 +94,7 @@ The reference current follows the same equation. At the kit's nominal 1.36 kOhm 
 
 The primitives keep their shape. SG13G2 has no local interconnect, so the metal stack moves up by one: Metal1 lands on the contacts, Metal2 carries the pads, drops and straps, and Metal3 the channel tracks. Three rules of the kit changed details of the drawing. The pSD of neighbouring PMOS fingers would stand closer than pSD.b, so each finger's pSD fills its whole pitch and they merge. The 0.144 um2 area rule of Metal2 makes the source and drain pads of a narrow finger wider than its diffusion, so the gate contact moves out until its pad and drop clear them. The 0.13 um cascodes leave no room for a gate strap between their source and drain pads, so each cascode gate drops to the channel on its own. The rhigh string is one GatPoly bar per segment with one contact row at each head, 0.2 um from the salicide block, which is the least and the most that Rhi.d allows, and PolyRes covers each body exactly, because the kit's LVS deck takes l from it.
 
-Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out mn_ref's two rail-tied dummies, as netgen does.
+Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out the two rail-tied dummies of the mn_ref and mn_ratio row, as netgen does.
 
 ### Results on SG13G2
 
@@ -119,7 +119,7 @@ The crossings were run once outside CI with `signoff sim signoff/sice_tile_sg13g
 | ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | 4.2 us |
 | ss_rlow | ss, 27 C, 1.2 V, bcs | 269.0 nA | 5.9 us |
 
-The reference starts at every crossing. iq is highest at ff_hot_low, where the always-on units carry about 49 nA each and leakage adds about 30 nA, leaving 84 nA to the limit.
+The reference starts at every crossing. iq is highest at ff_hot_low, where the eight always-on units carry about 49 nA each and leakage adds about 27 nA, leaving 84 nA to the limit.
 
 ### Hazards on SG13G2
 
