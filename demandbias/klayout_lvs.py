@@ -183,23 +183,17 @@ def check_match(path, cell):
             problems.append(f"circuit {layout.name}: {pair.status()}")
 
         # Nets of a symmetric group that no label tells apart are paired by choice and come with a warning
-        for net in xref.each_net_pair(pair):
-            first, second = net.first(), net.second()
-            if first is None or second is None:
-                side = "layout" if first else "schematic"
-                problems.append(f"net {(first or second).expanded_name()} of {layout.name} is only in the {side}")
-            elif net.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
-                problems.append(f"net {first.expanded_name()} of {layout.name}: {net.status()}")
-            elif not first.expanded_name().startswith("$") and first.name.lower() != second.name.lower():
-                problems.append(f"label {first.name} of {layout.name} sits on schematic net {second.name}")
-
-        for device in xref.each_device_pair(pair):
-            first, second = device.first(), device.second()
-            if first is None or second is None:
-                side = "layout" if first else "schematic"
-                problems.append(f"device {(first or second).expanded_name()} of {layout.name} is only in the {side}")
-            elif device.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
-                problems.append(f"device {second.expanded_name()} of {layout.name}: {device.status()}")
+        for kind, pairs in (("net", xref.each_net_pair(pair)), ("device", xref.each_device_pair(pair))):
+            for item in pairs:
+                first, second = item.first(), item.second()
+                if first is None or second is None:
+                    side = "layout" if first else "schematic"
+                    problems.append(f"{kind} {(first or second).expanded_name()} of {layout.name} is only in the {side}")
+                elif item.status() not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
+                    shown = first if kind == "net" else second
+                    problems.append(f"{kind} {shown.expanded_name()} of {layout.name}: {item.status()}")
+                elif kind == "net" and not first.expanded_name().startswith("$") and first.name.lower() != second.name.lower():
+                    problems.append(f"label {first.name} of {layout.name} sits on schematic net {second.name}")
 
     if top is None:
         problems.append(f"no layout circuit {cell} was compared")
