@@ -94,7 +94,7 @@ The reference current follows the same equation. At the kit's nominal 1.36 kOhm 
 
 The primitives keep their shape. SG13G2 has no local interconnect, so the metal stack moves up by one: Metal1 lands on the contacts, Metal2 carries the pads, drops and straps, and Metal3 the channel tracks. Three rules of the kit changed details of the drawing. The pSD of neighbouring PMOS fingers would stand closer than pSD.b, so each finger's pSD fills its whole pitch and they merge. The 0.144 um2 area rule of Metal2 makes the source and drain pads of a narrow finger wider than its diffusion, so the gate contact moves out until its pad and drop clear them. The 0.13 um cascodes leave no room for a gate strap between their source and drain pads, so each cascode gate drops to the channel on its own. The rhigh string is one GatPoly bar per segment with one contact row at each head, 0.2 um from the salicide block, which is the least and the most that Rhi.d allows, and PolyRes covers each body exactly, because the kit's LVS deck takes l from it.
 
-Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts, and the RC form took about four minutes and 58,000 elements for sice_bias alone. The capacitance-only run takes under a minute a cell and gives 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out the two rail-tied dummies of the mn_ref and mn_ratio row, as netgen does.
+Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts. A trial of the RC form (`python -m demandbias.pex --kit sg13g2 --mode rc`, on an earlier sizing of the block, 2026-12-20) took 231 s and 58,000 elements for sice_bias alone. The capacitance-only form takes under a minute a cell, and signoff's pex check in the run of the results table below reads 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out the two rail-tied dummies of the mn_ref and mn_ratio row, as netgen does.
 
 ### Results on SG13G2
 
