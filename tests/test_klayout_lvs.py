@@ -184,8 +184,8 @@ def deck_available():
     return bool(root and python and Path(root, klayout_lvs.DECK).is_file() and shutil.which("klayout"))
 
 
-@pytest.mark.skipif(not deck_available(), reason="the kit's LVS deck, PYTHON_EXE or klayout is missing")
 def test_kit_deck_on_the_stack(tmp_path, capsys):
+    assert deck_available(), "the kit's LVS deck, PYTHON_EXE or klayout is missing"
     build = tmp_path / "build"
     draw_stack(build / "sg13g2" / "gds" / "stack.gds")
     schematic = write(build / "sg13g2" / "netlist" / "stack.spice", (CASES / "stack.spice").read_text())

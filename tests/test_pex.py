@@ -273,16 +273,9 @@ def test_lvs_mismatch_fails_although_klayout_pex_exits_0(stand_in, capsys, monke
 
 # klayout-pex itself
 
-def kpex_available():
-    try:
-        pex.kpex_executable()
-    except PexError:
-        return False
-    return True
-
-
-@pytest.mark.skipif(not kpex_available(), reason="klayout-pex is not installed (KPEX_EXE or .venv-kpex)")
+# A missing klayout-pex fails here rather than skipping, because CI installs it.
 def test_klayout_pex_on_the_stack(tmp_path, capsys, monkeypatch):
+    pex.kpex_executable()
     for name in ("FAKE_KPEX", "FAKE_SECONDS", "FAKE_NETLIST", "FAKE_LVSDB"):
         monkeypatch.delenv(name, raising=False)
     build = tmp_path / "build"
