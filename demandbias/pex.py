@@ -165,8 +165,12 @@ def rewrite(text, cell, names, ports, title):
         return name
 
     # Ports
+    # KLayout gives a pin only to a net that reaches a device, so a cell of bare wiring needs a schematic without
+    # ports to pass LVS. Its netlist keeps klayout-pex's ports, which name the wiring and the substrate (sub!).
     extracted = [rename(port) for port in circuit.ports]
-    if sorted(port.lower() for port in extracted) != sorted(port.lower() for port in ports):
+    if not ports:
+        ports = extracted
+    elif sorted(port.lower() for port in extracted) != sorted(port.lower() for port in ports):
         raise PexError(f"the extracted ports {' '.join(extracted)} differ from the schematic's {' '.join(ports)}")
 
     lines = [f"* {title}", "* Written by python -m demandbias.pex; do not edit."]

@@ -91,6 +91,12 @@ def test_ports_follow_the_schematic_order():
         rewrite(KPEX_NETLIST, "stack", names_of_stack(), ["d", "g1", "vss"], "")
 
 
+def test_bare_wiring_keeps_the_ports_of_klayout_pex():
+    text = rewrite((CASES / "track_kpex.spice").read_text(), "track", {}, [], "track for a test")
+    assert ".subckt track a sub" in text.splitlines()
+    assert "Cext_1 sub a 29.9983f" in text
+
+
 def test_instance_path_of_a_flattened_net():
     circuits = subckts(cards((CASES / "top.spice").read_text()))
     spelled = spellings(circuits, "top")

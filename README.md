@@ -41,6 +41,7 @@ CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python env
 | demandbias/circuits | One module per block, and the tile floorplan | sice_bias and sice_tile on both kits, the other blocks planned |
 | demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
 | demandbias/pex.py, demandbias/klayout_lvs.py | klayout-pex extraction of the SG13G2 cells, and the SG13G2 kit's KLayout LVS deck | In use |
+| demandbias/captotal.py, signoff/magic_sg13g2.toml | klayout-pex's total capacitance of each SG13G2 cell beside Magic's, from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR` | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
 | benches | ngspice decks, one set for both kits | iq on the tile, and bias, drift and startup on the bias block; the others planned |

@@ -1,6 +1,6 @@
 # Bias block (sice_bias)
 
-sice_bias holds the nanoampere current reference of the tile and the mirrored distribution that feeds the other blocks. It is described once in `demandbias/circuits/bias.py`, and the netlist, layout and matching intent of both kits come from that description. The sections below give the design and the SKY130 figures, and the section SG13G2 gives what differs on that kit.
+sice_bias holds the nanoampere current reference of the tile and the mirrored distribution that feeds the other blocks. It is described once in `demandbias/circuits/bias.py`, and the netlist, layout and matching intent of both kits come from that description. The design sections describe SKY130, the results and crossings give both kits side by side, and the section SG13G2 gives what differs on that kit.
 
 ## Reference
 
@@ -32,48 +32,78 @@ The array is one unit-finger mirror of 48 fingers plus a dummy finger at each en
 
 ## Results
 
-Every figure below is after Magic's RC extraction of the layout. The three corners of the specification come from `signoff run signoff/sice_tile_sky130.toml` on 2026-12-20 (SIGNOFF OPEN, with drc, lvs, pex, faults and these rows passing). Mismatch uses 40 fixed seeds at each corner, and the figure of a sample is the signed error of the branch farthest from its nominal share of the reference unit, which is I(vdd_core) / 4.
+Every figure below is after extraction, by Magic (RC) on SKY130 and by klayout-pex (capacitance only) on SG13G2. The specification's corners come from `make signoff` on 2026-12-20, which ran `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` side by side on this 8-core machine. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex, faults and the rows below passing. The SG13G2 corners are tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, and ff_cold at 1.32 V and -40 C.
 
-| Row | Limit | tt | ss_hot | ff_cold | Smallest margin |
-|---|---|---|---|---|---|
-| iq (sice_tile, en_rcd low) | at most 500 nA | 200.0 nA | 204.9 nA | 188.4 nA | 295 nA |
-| bias_mismatch, mean - 3 sigma | at least -6% | -3.10% | -2.69% | -3.89% | 2.11% |
-| bias_mismatch, mean + 3 sigma | at most 6% | +1.93% | +1.74% | +2.44% | 3.56% |
-| startup (own row) | at most 1000 us | 7.5 us | 6.7 us | 8.5 us | 991 us |
-| ref_drift (stretch) | at most 500 ppm/C | 3298 | 3354 | 3248 | missed, PTAT by design |
+**iq** (sice_tile with en_rcd low, at most 500 nA)
 
-The mismatch samples in the same run give these means and spreads. The worst branch is one of the two-unit branches in 29 or 30 of the 40 samples at each corner, as expected from their smaller gate area.
-
-| Corner | Mean | Sigma | Worst branch (osc / pgen / tail / load) | Core current |
+| Kit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|
-| tt | -0.58% | 0.84% | 13 / 17 / 4 / 6 | 98.0 to 103.1 nA |
-| ss_hot | -0.47% | 0.74% | 13 / 16 / 5 / 6 | 100.5 to 105.1 nA |
-| ff_cold | -0.73% | 1.05% | 13 / 17 / 4 / 6 | 91.9 to 97.9 nA |
+| SKY130 | 200.0 nA | 204.9 nA | 188.4 nA | 295 nA |
+| SG13G2 | 210.8 nA | 217.2 nA | 213.4 nA | 283 nA |
 
-The mean error of about -0.6% is the systematic part. All four outputs sit slightly low against the core, and the burst branches also lose a little across their series switch.
+**bias_mismatch** (within 6%, mean and 3 sigma of 40 fixed-seed samples)
 
-The mirror_double fault (tests/faults/mirror_double.patch) gives osc twice its fingers and is caught in the same run: bias_mismatch reads +95 to +104% at every corner.
+The figure of a sample is the signed error of the branch farthest from its nominal share of the reference unit, which is I(vdd_core) / 4. The last columns count how often each branch was the worst one, and give the spread of the core current (both core branches together).
 
-`tests/test_branch_hand.py` checks the figure against a second simulation. It extracts sice_bias with `signoff extract`, runs the bias bench and a plain `.op` of the same netlist at seed 3, and recomputes the worst branch error by hand from the listing's source currents. The two agree within 0.1 percentage point, and a swapped sign or a doubled ratio would not.
+| Kit | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Smallest margin | Worst branch (osc / pgen / tail / load) | Core current |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | tt | -0.58% | 0.84% | -3.10% | +1.93% | 2.90% | 13 / 17 / 4 / 6 | 98.0 to 103.1 nA |
+| SKY130 | ss_hot | -0.47% | 0.74% | -2.69% | +1.74% | 3.31% | 13 / 16 / 5 / 6 | 100.5 to 105.1 nA |
+| SKY130 | ff_cold | -0.73% | 1.05% | -3.89% | +2.44% | 2.11% | 13 / 17 / 4 / 6 | 91.9 to 97.9 nA |
+| SG13G2 | tt | +0.27% | 0.89% | -2.40% | +2.94% | 3.06% | 16 / 13 / 8 / 3 | 97.0 to 105.2 nA |
+| SG13G2 | ss_hot | +0.45% | 0.73% | -1.74% | +2.64% | 3.36% | 18 / 16 / 3 / 3 | 103.6 to 110.9 nA |
+| SG13G2 | ff_cold | +0.43% | 1.12% | -2.94% | +3.80% | 2.20% | 16 / 14 / 5 / 5 | 89.0 to 98.6 nA |
+
+The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The mean is the systematic part. On SKY130 every output sits 0.2 to 0.6% below its share, and on SG13G2 0.1 to 0.3% above it. Both kits leave at least 2.1% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
+
+**startup** (the project's own row, at most 1000 us)
+
+| Kit | tt | ss_hot | ff_cold | Smallest margin |
+|---|---|---|---|---|
+| SKY130 | 7.5 us | 6.7 us | 8.5 us | 991 us |
+| SG13G2 | 4.9 us | 5.8 us | 4.2 us | 994 us |
+
+SKY130 also keeps the row x_ss_cold_startup in CI, at 14.5 us in the same run (see Crossings).
+
+**ref_drift** (stretch, at most 500 ppm/C, gates nothing)
+
+| Kit | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| SKY130 | 3298 ppm/C | 3354 ppm/C | 3248 ppm/C |
+| SG13G2 | 5709 ppm/C | 5720 ppm/C | 5796 ppm/C |
+
+The reference is PTAT by design, and on SG13G2 the rhigh string adds a negative temperature coefficient (see Hazards on SG13G2), so this row is missed on both kits and stays on the pending list.
+
+### Planted fault
+
+The mirror_double fault (tests/faults/mirror_double.patch) gives osc twice its fingers in the description, so the layout, the netlist and the extraction all carry it. The same patch runs in both configurations, and bias_mismatch catches it in the same runs at every corner. It reads +95 to +104% on SKY130 and +97 to +105% on SG13G2. On SG13G2 the fault's copy rebuilds with `make pex`, so klayout-pex extracts the faulty layout again.
+
+### Hand check
+
+`tests/test_branch_hand.py` checks the figure against a second simulation on both kits. It extracts sice_bias as the sign-off does (`signoff extract` on SKY130, `python -m demandbias.pex` on SG13G2), runs the bias bench and a plain `.op` of the same netlist at seed 3 and tt, and recomputes the worst branch error by hand from the listing's source currents. The two agree within 0.1 percentage point, and a swapped sign or a doubled ratio would not. In a run of the same decks on 2026-12-20 the worst branch was tail on both kits, at +0.404% on SKY130 and +0.699% on SG13G2 in the bench and in the listing alike.
 
 ## Crossings
 
-The crossings were run once outside CI with `signoff sim signoff/sice_tile_sky130.toml BENCH --corner CORNER` on 2026-12-20, for the bias (40 samples), iq and startup benches, on the extracted netlists. The corners are the project's own, in the configuration:
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.toml BENCH --corner CORNER` on 2026-12-20, for the bias (with `--samples 40`), iq and startup benches, on the extracted netlists. The corners are each kit's own, in its configuration. The passives column gives the resistor and capacitor corner.
 
-| Corner | Process, temperature, vdd, passives | iq | bias_mismatch (mean - 3 sigma, mean + 3 sigma) | startup |
-|---|---|---|---|---|
-| ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.99%, +2.63% | 14.5 us |
-| ff_hot_low | ff, 85 C, 1.62 V, low | 279.6 nA | -2.65%, +1.63% | 6.4 us |
-| ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -3.10%, +1.95% | 7.4 us |
-| ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -3.09%, +1.90% | 7.3 us |
+| Kit | Corner | Process, temperature, vdd, passives | iq | bias_mismatch (mean - 3 sigma, mean + 3 sigma) | startup |
+|---|---|---|---|---|---|
+| SKY130 | ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.99%, +2.63% | 14.5 us |
+| SKY130 | ff_hot_low | ff, 85 C, 1.62 V, low | 279.6 nA | -2.65%, +1.63% | 6.4 us |
+| SKY130 | ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -3.10%, +1.95% | 7.4 us |
+| SKY130 | ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -3.09%, +1.90% | 7.3 us |
+| SG13G2 | ss_cold | ss, -40 C, 1.08 V, wcs | 102.4 nA | -3.88%, +3.52% | 6.6 us |
+| SG13G2 | ff_hot_low | ff, 85 C, 1.08 V, bcs | 416.4 nA | -1.37%, +2.53% | 6.4 us |
+| SG13G2 | ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | -2.45%, +3.08% | 4.2 us |
+| SG13G2 | ss_rlow | ss, 27 C, 1.2 V, bcs | 269.0 nA | -2.48%, +2.73% | 5.9 us |
 
-Every row holds at every crossing, and the reference starts from zero current at each. ss_cold is where the first start-up failed (see below), so it keeps the row x_ss_cold_startup in CI.
+Every row holds at every crossing, and the reference starts from zero current at each. On SKY130, ss_cold is where the first start-up failed (see Design history), so it keeps the row x_ss_cold_startup in CI. On SG13G2, iq is highest at ff_hot_low, where the eight always-on units carry about 49 nA each and leakage adds about 27 nA, which leaves 84 nA to the limit. The SG13G2 core current spans 48 to 54 nA at ss_cold and 184 to 196 nA at ff_hot_low over the 40 samples, so the detector's 1 uA burst ranges from about 0.5 to 1.9 uA over the crossings. The detector's delay row has to hold at the low end of that range.
 
-The start-up was also run over mismatch, outside CI, with `signoff sim signoff/sice_tile_sky130.toml startup --corner CORNER --samples 20` at all seven corners on 2026-12-20. Every sample started, in 6.3 to 8.9 us at six corners and 12.5 to 21.6 us at ss_cold. One ff_cold sample first failed to run at all, because ngspice's first Newton steps of the operating point (which sets the bench's target current) overflowed in the poly resistor's voltage term. The bench now goes straight to gmin stepping for its operating point, and all 20 samples run.
+The start-up was also run over mismatch on SKY130, outside CI, with `signoff sim signoff/sice_tile_sky130.toml startup --corner CORNER --samples 20` at all seven corners on 2026-12-20. Every sample started, in 6.3 to 8.9 us at six corners and 12.5 to 21.6 us at ss_cold. One ff_cold sample first failed to run at all, because ngspice's first Newton steps of the operating point (which sets the bench's target current) overflowed in the poly resistor's voltage term. The bench now goes straight to gmin stepping for its operating point, and all 20 samples run.
 
 ## SG13G2
 
-The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with sizes of its own for vdd 1.2 V (1.08 to 1.32 V). The sizes came from a schematic sizing study over all seven corners, run outside the repository with the kit's models. Its decks were not kept, so its figures below are marked as such.
+The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with sizes of its own for vdd 1.2 V (1.08 to 1.32 V). The sizes came from a schematic sizing study over all seven corners, run outside the repository with the kit's models. Its decks were not kept, so its figures in this section are marked as such.
 
 | Part | SKY130 | SG13G2 | Why it differs |
 |---|---|---|---|
@@ -94,38 +124,18 @@ The reference current follows the same equation. At the kit's nominal 1.36 kOhm 
 
 The primitives keep their shape. SG13G2 has no local interconnect, so the metal stack moves up by one: Metal1 lands on the contacts, Metal2 carries the pads, drops and straps, and Metal3 the channel tracks. Three rules of the kit changed details of the drawing. The pSD of neighbouring PMOS fingers would stand closer than pSD.b, so each finger's pSD fills its whole pitch and they merge. The 0.144 um2 area rule of Metal2 makes the source and drain pads of a narrow finger wider than its diffusion, so the gate contact moves out until its pad and drop clear them. The 0.13 um cascodes leave no room for a gate strap between their source and drain pads, so each cascode gate drops to the channel on its own. The rhigh string is one GatPoly bar per segment with one contact row at each head, 0.2 um from the salicide block, which is the least and the most that Rhi.d allows, and PolyRes covers each body exactly, because the kit's LVS deck takes l from it.
 
-Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts. A trial of the RC form (`python -m demandbias.pex --kit sg13g2 --mode rc`, on an earlier sizing of the block, 2026-12-20) took 231 s and 58,000 elements for sice_bias alone. The capacitance-only form takes under a minute a cell, and signoff's pex check in the run of the results table below reads 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out the two rail-tied dummies of the mn_ref and mn_ratio row, as netgen does.
+Each cell is extracted by klayout-pex with its 2.5D engine, capacitance only. The branches carry nanoamperes, so wire resistance moves no node by more than microvolts. A trial of the RC form (`python -m demandbias.pex --kit sg13g2 --mode rc`, on an earlier sizing of the block, 2026-12-20) took 231 s and 58,000 elements for sice_bias alone. The capacitance-only form takes under a minute a cell, and signoff's pex check in the run of the Results tables reads 887 fF of wiring for sice_bias. Both cells are clean in the kit's full KLayout DRC deck (density aside), in signoff's LVS and in the kit's KLayout LVS deck. The KLayout deck extracts no transistor whose four terminals are on one net, so the copy of the schematic that it reads leaves out the two rail-tied dummies of the mn_ref and mn_ratio row, as netgen does.
 
-### Results on SG13G2
+The extraction is checked two ways. `tests/test_pex_hand.py` draws a Metal1 track of 2 x 200 um over field oxide and extracts it with the same call as the tile. The SG13G2 Process Specification gives 37 aF/um2 of Metal1 to substrate (section 2.17) and the thicknesses of the field oxide, the first dielectric and Metal1 (section 2.16). It gives no fringe figure, so we take the edge term of Sakurai and Tamaru's closed form for a line over a plane, 44 aF/um per edge at that height and thickness. By hand the track holds 32.6 fF, and klayout-pex gives 30.0 fF, a ratio of 0.92. The test holds the ratio between 0.8 and 1.25. The process spreads the area figure by 16% either side, while doubling or halving either term on this track moves the ratio past 1.35 or below 0.71.
 
-Every figure below is after klayout-pex's extraction, from `signoff run signoff/sice_tile_sg13g2.toml` on 2026-12-20 (SIGNOFF OPEN, with lock, drc, lvs, pex and these rows passing).
-
-| Row | Limit | tt | ss_hot | ff_cold | Smallest margin |
-|---|---|---|---|---|---|
-| iq (sice_tile, en_rcd low) | at most 500 nA | 210.8 nA | 217.2 nA | 213.4 nA | 283 nA |
-| startup (own row) | at most 1000 us | 4.9 us | 5.8 us | 4.2 us | 994 us |
-| ref_drift (stretch) | at most 500 ppm/C | 5709 | 5719 | 5796 | missed, PTAT with a negative-TC resistor |
-
-bias_mismatch and its mirror_double fault are the next step on SG13G2 and are not in the configuration yet, so the row stays open. A preview ran the bias bench with 40 mismatch samples on the extracted netlist, with `signoff sim` from a scratch copy of the configuration that adds the bias bench, on 2026-12-20. It gave mean minus and plus 3 sigma of -2.40 / +2.94% at tt, -1.74 / +2.64% at ss_hot and -2.94 / +3.80% at ff_cold, and a burst of 1.00 uA at tt (tail plus load, mean of the 40 samples).
-
-### Crossings on SG13G2
-
-The crossings were run once outside CI with `signoff sim signoff/sice_tile_sg13g2.toml BENCH --corner CORNER` on 2026-12-20, for the startup and iq benches on the extracted netlists.
-
-| Corner | Process, temperature, vdd, passives | iq | startup |
-|---|---|---|---|
-| ss_cold | ss, -40 C, 1.08 V, wcs | 102.4 nA | 6.6 us |
-| ff_hot_low | ff, 85 C, 1.08 V, bcs | 416.4 nA | 6.4 us |
-| ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | 4.2 us |
-| ss_rlow | ss, 27 C, 1.2 V, bcs | 269.0 nA | 5.9 us |
-
-The reference starts at every crossing. iq is highest at ff_hot_low, where the eight always-on units carry about 49 nA each and leakage adds about 27 nA, leaving 84 nA to the limit.
+We also compared each cell's total with Magic's, with `python -m demandbias.captotal --kit sg13g2 --magic DIR sice_bias sice_tile` on 2026-12-20. DIR held Magic's netlists from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR`. That configuration names no extracted netlist, because with one signoff hands back our own. klayout-pex gives 887.0 fF for sice_bias and 884.1 fF for sice_tile, against 1477.8 fF and 1468.7 fF from Magic, a ratio of 0.60. Of the 591 fF that Magic adds in sice_bias, 249 fF lie between pg and vdd, because the kit's Magic rules count the 2882 um2 of PMOS gate on pg at the poly-over-well figure of 87.4 aF/um2, and the transistor model already carries that capacitance. Another 264 fF is coupling between nets, which this Magic release (8.3.629) gives at about twice klayout-pex's value. klayout-pex's own version check for Magic says why: releases before 8.3.679 count each sidewall against the full coefficient of the tech file, which doubles it. Two parallel Metal1 tracks of 200 um at 0.5 um spacing read 12.8 fF in Magic and 6.5 fF in klayout-pex. A further 59 fF sits on the floating nodes that Magic makes of the rhigh bodies. On the single track both tools read 30.0 fF, since both use the kit's own 35.0 aF/um2 and 39.6 aF/um.
 
 ### Hazards on SG13G2
 
 - At ss_cold the minimum-length sense stack passes femtoamperes, less than mp_sense's off-state leakage, so sense is not defined at DC in the zero-current state. Start-up relies on the kick inverter's NMOS gate holding sense low while the supply ramps. It started for ramps of 1 us, 10 us, 100 us and 1 ms in the sizing study, and in CI the start-up bench runs the 10 us ramp on the extracted netlist.
 - The switched-off burst cascodes have their gates on nb and their channels at vdd, so gate current through the thin oxide flows into nb. With en_rcd low the reference rose by 1.6% at tt and up to 6.4% at ff_rhigh in the sizing study, and osc and pgen move with it. The bias bench measures with the burst on, so the matching row does not see this. A burst switch on the source side would remove it, at the cost of a series device in every matched branch.
 - Long SG13G2 NMOS in weak inversion show strong DIBL. The core current moves from 84 to 88 nA between 1.08 and 1.32 V in the sizing study.
+- klayout-pex's LVS pairs tail_sw and load_sw of sice_tile from an ambiguous group of nets, so the tile's extracted netlist gives each of the two names the other's wire (163.8 and 162.6 fF). The two nets are symmetric, so no figure changes, but a probe of either one inside the tile reads the other.
 - rhigh has a temperature coefficient of about -2300 ppm/K in the kit's model, which adds to the PTAT slope, so the drift stretch row reads over 5700 ppm/C.
 
 ## Design history
