@@ -31,18 +31,23 @@ def resistor_cards(block, kit, resistor):
     return cards
 
 
-def subckt(block, kit):
-    lines = [f".subckt {block.name} {' '.join(block.ports)}"]
-    for device in block.all_devices():
-        lines += device_cards(block, kit, device)
-    for resistor in block.resistors:
-        lines += resistor_cards(block, kit, resistor)
-    lines.append(f".ends {block.name}")
+def subckt(cell, kit):
+    """A block's devices, or a composite's own devices and its part instances."""
+    block = getattr(cell, "own", cell)
+    lines = [f".subckt {cell.name} {' '.join(cell.ports)}"]
+    if block is not None:
+        for device in block.all_devices():
+            lines += device_cards(block, kit, device)
+        for resistor in block.resistors:
+            lines += resistor_cards(block, kit, resistor)
+    for instance, part, wiring in getattr(cell, "parts", ()):
+        lines.append(f"X{instance[1:]} {' '.join(wiring[port] for port in part.ports)} {part.name}")
+    lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 
 
 def write(path, blocks, kit, title):
     text = f"* {title}\n* Written by python -m demandbias build from the block descriptions; do not edit.\n\n"
-    text += "\n".join(subckt(block, kit) if not isinstance(block, str) else block for block in blocks)
+    text += "\n".join(subckt(block, kit) for block in blocks)
     path.write_text(text)
     return path

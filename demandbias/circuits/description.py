@@ -155,3 +155,40 @@ class Block:
         if isinstance(item, Resistor):
             return {item.a, item.b}
         return {item.source, item.drain, *item.gates}
+
+
+@dataclass
+class Composite:
+    """Cells stacked bottom to top and joined by net, above the devices of its own (own, drawn as a block)."""
+
+    name: str
+    ports: tuple
+    parts: list = field(default_factory=list)  # (instance name, Block or Composite, {part port: net})
+    own: Block = None
+
+    def cells(self):
+        """Every distinct cell below and including this one, each after the cells that it holds."""
+        found = []
+        for _, part, _ in self.parts:
+            for cell in (part.cells() if isinstance(part, Composite) else [part]):
+                if cell.name not in [known.name for known in found]:
+                    found.append(cell)
+        return [*found, self]
+
+    def nets(self):
+        nets = set(self.own.ports) if self.own else set()
+        for _, _, wiring in self.parts:
+            nets.update(wiring.values())
+        return nets
+
+    def validate(self):
+        if self.own is not None and self.own.name != self.name:
+            raise DescriptionError(f"{self.name}: its own devices are described as block {self.own.name}")
+        for instance, part, wiring in self.parts:
+            if sorted(wiring) != sorted(part.ports):
+                raise DescriptionError(f"{self.name}: {instance} wires {', '.join(sorted(wiring))} where {part.name} "
+                                       f"has ports {', '.join(sorted(part.ports))}")
+        missing = [port for port in self.ports if port not in self.nets()]
+        if missing:
+            raise DescriptionError(f"{self.name}: port {', '.join(missing)} reaches no part")
+        return self
