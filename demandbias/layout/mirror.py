@@ -72,7 +72,13 @@ def _ring_around(drawing, fingers, polarity, rail, bars=()):
     extent = fingers[0][1].extent
     for _, finger in fingers[1:]:
         extent = extent.union(finger.extent)
-    return draw_ring(drawing, extent.grown(_clearance(drawing.kit)), polarity, rail, bars)
+    ring = draw_ring(drawing, extent.grown(_clearance(drawing.kit)), polarity, rail, bars)
+
+    # thick oxide covers the ring too: the tap would otherwise sit too close to it, and the gaps between fingers
+    # are narrower than its spacing
+    if any(drawing.kit.device(finger.role).get("thick_oxide") for _, finger in fingers):
+        drawing.box("thick_oxide", ring.outer.grown(drawing.rule("thick_oxide.enclosure")))
+    return ring
 
 
 def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, rail, dummies, x, y):
