@@ -21,7 +21,8 @@ def test_bias_description_is_valid(sky130):
 
 def test_unknown_role_is_refused(sky130):
     block = garble(sky130, lambda block: setattr(block.device("mn_ref"), "role", "nfet_99"))
-    with pytest.raises(DescriptionError, match="mn_ref has role 'nfet_99'.*nfet_01v8, pfet_01v8"):
+    roles = "nfet_01v8, nfet_g5v0d10v5, pfet_01v8, pfet_g5v0d10v5"
+    with pytest.raises(DescriptionError, match=f"mn_ref has role 'nfet_99'.*{roles}"):
         block.validate(sky130)
 
 

@@ -9,6 +9,7 @@ from demandbias.__main__ import main
 from demandbias.kits import KITS, KitError, load
 
 SG13G2_TECH = "ihp-sg13g2/libs.tech/klayout/tech"
+SKY130_TECH = "sky130A/libs.tech"
 AREA_RULES = {"sky130": ("li.6", "m1.6", "m2.6"), "sg13g2": ("M1.d", "M2.d", "M3.d")}
 
 
@@ -106,3 +107,98 @@ def test_deck_value_reads_both_forms_and_refuses_an_unknown_rule():
     assert deck_value("M2.c1", deck, maximal) == 0.05
     with pytest.raises(AssertionError, match="no value for Cnt.zz"):
         deck_value("Cnt.zz", deck, maximal)
+
+
+def test_sky130_layers_are_in_the_kit_layer_map():
+    text = kit_file(f"{SKY130_TECH}/klayout/tech/sky130A.lyp").read_text()
+    names = dict((pair, name) for name, pair in re.findall(r"<name>(\S+) - (\d+/\d+)</name>", text))
+    kit = load("sky130")
+    for name, (layer, datatype) in kit.layers.items():
+        assert f"{layer}/{datatype}" in names, name
+    layer, datatype = kit.layer("thick_oxide")
+    assert names[f"{layer}/{datatype}"] == "hvi.drawing"
+
+
+def magic_drc(tech):
+    """Each rule of Magic's DRC section as (the rules that its message cites, value in nm)."""
+    section = re.search(r"^drc\n(.*?)^end$", tech, re.S | re.M)
+    assert section, "Magic's tech file has no DRC section"
+    found = []
+    for statement in re.sub(r"\\\n", " ", section[1]).splitlines():
+        cited = re.search(r'"[^"]*\(([^()]+)\)"\s*$', statement)
+        values = [word for word in statement.split('"')[0].split()[1:] if word.isdigit()]
+        if cited and values:
+            found.append((cited[1], int(values[0])))
+    return found
+
+
+MAGIC_SECTIONS = {"hvdifftap.": "diff/tap.", "hvpoly.": "poly.", "hvnwell.": "nwell."}
+
+
+def magic_name(rule):
+    """Magic cites the periphery rules' HV sections by the names of the LV rules that they extend."""
+    for section, name in MAGIC_SECTIONS.items():
+        if rule.startswith(section):
+            return name + rule.removeprefix(section)
+    return rule
+
+
+def sky130_deck_values(rule, rules, klayout, magic):
+    """A SKY130 rule's values in nm from the KLayout deck, or else from Magic's DRC rules. A rule that Magic checks
+    only in a sum with other rules of ours is read from that sum."""
+    found = re.findall(rf'output\("{re.escape(rule)}", "[^"]*: *([0-9.]+) *um"\)', klayout)
+    if found:
+        return {round(float(value) * 1000) for value in found}
+    own = magic_name(rule)
+    alone = {value for cited, value in magic if cited == own}
+    if alone:
+        return alone
+    ours = {magic_name(name): name for name in rules}
+    sums = set()
+    for cited, value in magic:
+        terms = cited.split(" + ")
+        if own in terms and all(term in ours for term in terms):
+            sums.add(value - sum(rules[ours[term]] for term in terms if term != own))
+    assert sums, f"neither SKY130 rule deck has a value for {rule}"
+    return sums
+
+
+def test_sky130_thick_oxide_rules_are_those_of_the_kit_rule_decks():
+    klayout = kit_file(f"{SKY130_TECH}/klayout/drc/sky130A_mr.drc").read_text()
+    magic = magic_drc(kit_file(f"{SKY130_TECH}/magic/sky130A.tech").read_text())
+    kit = load("sky130")
+    checked = [rule for rule in kit.rules if rule.startswith("hv")]
+    assert checked
+    for rule in checked:
+        assert sky130_deck_values(rule, kit.rules, klayout, magic) == {kit.rules[rule]}, rule
+
+
+def test_sky130_deck_values_read_every_form_and_refuse_an_unknown_rule():
+    klayout = 'hvi.width(0.6).output("hvi.1", "hvi.1 : min. hvi width : 0.6um")'
+    tech = ("drc\n width *mvndiff,mvnfet 290 \\\n\t\"MV Diffusion width < %d (diff/tap.14)\"\n"
+            " spacing alldifflv alldiffmv 360 touching_illegal \"LV to MV < %d (diff/tap.23 + diff/tap.22)\"\n"
+            " edge4way mvndiff mvnfet 500 mvnfet 0 0 \"MV NMOS minimum length < %d (poly.13)\"\nend\n")
+    magic = magic_drc(tech)
+    rules = {"hvi.1": 600, "hvdifftap.14": 290, "hvdifftap.22": 180, "hvdifftap.23": 180, "hvpoly.13": 500}
+    assert sky130_deck_values("hvi.1", rules, klayout, magic) == {600}
+    assert sky130_deck_values("hvdifftap.14", rules, klayout, magic) == {290}
+    assert sky130_deck_values("hvdifftap.22", rules, klayout, magic) == {180}
+    assert sky130_deck_values("hvpoly.13", rules, klayout, magic) == {500}
+    with pytest.raises(AssertionError, match="has a value for hvdifftap.99"):
+        sky130_deck_values("hvdifftap.99", rules, klayout, magic)
+
+
+@pytest.mark.parametrize("name", KITS)
+def test_thick_oxide_parts_reach_the_kit_thick_oxide_devices(name):
+    kit = load(name)
+    assert kit.has_layer("thick_oxide")
+    for part in ("power_n", "power_p"):
+        assert kit.device(kit.part(part))["thick_oxide"]
+    for part in ("control_n", "control_p"):
+        assert not kit.device(kit.part(part))["thick_oxide"]
+
+
+def test_sky130_thick_oxide_gates_keep_the_hv_gate_length():
+    kit = load("sky130")
+    for part in ("power_n", "power_p"):
+        assert kit.device(kit.part(part))["min_l"] >= kit.rules["hvpoly.13"]

@@ -2,9 +2,13 @@ import json
 from collections import Counter
 
 import gdstk
+import klayout.db as kdb
+import pytest
 
 from demandbias import netlist
 from demandbias.build import intent
+from demandbias.circuits.description import Block, Cluster, Device
+from demandbias.layout.block import draw_block
 
 
 def gates_in(path, cell_name, window, kit):
@@ -87,3 +91,52 @@ def test_intent_names_the_groups(bias_built, kit):
     assert {device["name"] for device in names["pair_n"]["devices"]} == {"mn_ref", "mn_ratio"}
     assert names["array_p"]["rail"] == "vdd"
     assert set(names["array_p"]["needs"]) == {"centroid", "dummies", "ring"}
+
+
+@pytest.fixture(scope="session")
+def power_built(kit, tmp_path_factory):
+    """Two clusters of thick-oxide fingers at the shortest gate, drawn as a block and read back from GDS."""
+    n, p = kit.part("power_n"), kit.part("power_p")
+    devices = []
+    for role, rail, prefix in ((n, "vss", "mn"), (p, "vdd", "mp")):
+        length = kit.device(role)["min_l"]
+        for index in (1, 2):
+            devices.append(Device(f"{prefix}_{index}", role, 4000, (length,), (f"{prefix}_g{index}",), rail,
+                                  f"{prefix}_d{index}"))
+    ports = ("vdd", "vss", *sorted({net for device in devices for net in (*device.gates, device.drain)}))
+    clusters = [Cluster("power_n", ("mn_1", "mn_2"), "vss"), Cluster("power_p", ("mp_1", "mp_2"), "vdd")]
+    block = Block("power", ports, "vdd", "vss", devices, [], [], clusters, ("power_p", "power_n")).validate(kit)
+    layout = kdb.Layout()
+    layout.dbu = kit.dbu
+    drawing, rows, channels = draw_block(kit, layout, block)
+    path = tmp_path_factory.mktemp(f"power_{kit.name}") / "power.gds"
+    layout.write(str(path))
+    back = kdb.Layout()
+    back.read(str(path))
+    cell = back.cell("power")
+
+    def region(role):
+        return kdb.Region(cell.begin_shapes_rec(back.layer(*kit.layer(role)))).merged()
+
+    return {row.name: row for row in rows}, region
+
+
+def test_thick_oxide_covers_every_power_gate_and_ring(power_built, kit):
+    rows, region = power_built
+    thick = region("thick_oxide")
+    gates = region("poly") & region("diff")
+    assert gates.count() == 4
+    assert (gates - thick).is_empty()
+    for row in rows.values():
+        for shape in (row.ring.outer, row.outline):
+            assert (kdb.Region(shape.box()) - thick).is_empty(), row.name
+
+
+def test_power_p_takes_the_thick_oxide_well_and_implant_enclosures(power_built, kit):
+    rows, region = power_built
+    ring = rows["power_p"].ring
+    well = kdb.Region(ring.outer.grown(kit.rule("nwell.thick_tap_enclosure")).box())
+    assert (well - region("nwell")).is_empty()
+    gates = region("poly") & region("diff") & kdb.Region(ring.inner.box())
+    assert gates.count() == 2
+    assert (gates.sized(kit.rule("implant.thick_enclosure")) - region("p_implant")).is_empty()

@@ -153,14 +153,17 @@ RECOGNITION = {
 RULES = {
     "NW.b1": 1800,        # PWell width between NWell regions of different nets
     "NW.e": 240,          # NWell enclosure of an NWell tie in N+Activ
+    "NW.e1": 620,         # NWell enclosure of an NWell tie in N+Activ inside ThickGateOx
     "Act.a": 150,         # Activ width
     "Act.b": 210,         # Activ space
     "TGO.c": 340,         # ThickGateOx extension over GatPoly over Activ
     "Gat.b": 180,         # GatPoly space
+    "Gat.b1": 250,        # space between unrelated 3.3 V GatPoly over Activ regions
     "Gat.c": 180,         # GatPoly extension over Activ (end cap)
     "pSD.b": 310,         # pSD space or notch
     "pSD.c1": 30,         # pSD enclosure of P+Activ in PWell
     "pSD.i": 300,         # pSD enclosure of a PFET gate
+    "pSD.i1": 400,        # pSD enclosure of a PFET gate inside ThickGateOx
     "Cnt.a": 160,         # Cont width, minimum and maximum
     "Cnt.b": 180,         # Cont space
     "Cnt.c": 70,          # Activ enclosure of Cont
@@ -196,12 +199,19 @@ RULES = {
 # Rule roles of the primitives -> the kit's rule names, or a tuple of names whose largest value holds. The kit has
 # no rule for a diffusion extension past the gate, because the contact stack sets it, nor for a poly contact marker.
 # The resistor's implants and blocks share one shape, as wide as its salicide block, which Rhi.b asks of pSD and nSD.
+# Thick-oxide rows keep the Activ width and space and the NWell space of thin-oxide rows, since the Layout Rules
+# give no values of their own for them inside ThickGateOx.
 RULE_ROLES = {
     "gate.min_width": "Act.a",
+    "gate.thick_min_width": "Act.a",
     "diff.space": "Act.b",
+    "diff.thick_space": "Act.b",
     "nwell.tap_enclosure": "NW.e",
+    "nwell.thick_tap_enclosure": "NW.e1",
     "nwell.space": "NW.b1",
+    "nwell.thick_space": "NW.b1",
     "poly.space": "Gat.b",
+    "gate.thick_space": "Gat.b1",
     "gate.diff_extension": None,
     "gate.endcap": "Gat.c",
     "contact.size": "Cnt.a",
@@ -216,6 +226,7 @@ RULE_ROLES = {
     "poly_contact.pdiff_space": "Cnt.e",
     "poly_contact.mark_enclosure": None,
     "implant.enclosure": "pSD.i",
+    "implant.thick_enclosure": "pSD.i1",
     "tap.implant_enclosure": "pSD.c1",
     "thick_oxide.enclosure": "TGO.c",
     "local.space": "M1.b",

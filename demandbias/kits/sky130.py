@@ -29,6 +29,7 @@ LAYERS = {
     "met1_pin": (68, 16),
     "met2_pin": (69, 16),
     "boundary": (235, 4),
+    "hvi": (75, 20),
 }
 
 # Layer roles of the primitives. The local interconnect li takes the contacts, met1 the pads, drops and straps,
@@ -52,22 +53,31 @@ LAYER_ROLES = {
     "upper_label": "met2_label",
     "lower_pin": "met1_pin",
     "upper_pin": "met2_pin",
-    "thick_oxide": None,
+    "thick_oxide": "hvi",
 }
 
 # Nominal supplies in V: the control supply and the gate-drive supply of the power devices
 SUPPLIES = {"vdd": 1.8, "vddh": 5.0}
 
 # The device role that each part of a block takes on this kit
-PARTS = {"control_n": "nfet_01v8", "control_p": "pfet_01v8", "high_value_resistor": "res_xhigh_po"}
+PARTS = {
+    "control_n": "nfet_01v8",
+    "control_p": "pfet_01v8",
+    "power_n": "nfet_g5v0d10v5",
+    "power_p": "pfet_g5v0d10v5",
+    "high_value_resistor": "res_xhigh_po",
+}
 
-# Device role -> kit model and the layers that make it
+# Device role -> kit model and the layers that make it. The 5 V devices are drawn in hvi, and their gates stop at
+# the shortest length of the kit's models, which hvpoly.13 also sets. We draw no hvntm, because the mask data
+# derive it from the HV n+ diffusion (hvntm.X.1), and Magic reads a thick-oxide NMOS without it.
 DEVICES = {
     "nfet_01v8": {
         "model": "sky130_fd_pr__nfet_01v8",
         "polarity": "n",
         "implant": "n_implant",
         "well": None,
+        "thick_oxide": False,
         "min_w": 420,
         "min_l": 150,
         "max_l": 20000,
@@ -77,8 +87,29 @@ DEVICES = {
         "polarity": "p",
         "implant": "p_implant",
         "well": "nwell",
+        "thick_oxide": False,
         "min_w": 420,
         "min_l": 150,
+        "max_l": 20000,
+    },
+    "nfet_g5v0d10v5": {
+        "model": "sky130_fd_pr__nfet_g5v0d10v5",
+        "polarity": "n",
+        "implant": "n_implant",
+        "well": None,
+        "thick_oxide": True,
+        "min_w": 420,
+        "min_l": 500,
+        "max_l": 20000,
+    },
+    "pfet_g5v0d10v5": {
+        "model": "sky130_fd_pr__pfet_g5v0d10v5",
+        "polarity": "p",
+        "implant": "p_implant",
+        "well": "nwell",
+        "thick_oxide": True,
+        "min_w": 420,
+        "min_l": 500,
         "max_l": 20000,
     },
 }
@@ -140,13 +171,34 @@ RULES = {
     "m2.6": 67600,        # met2 area, nm^2
 }
 
+# Thick-oxide (5 V) devices, named as in the periphery rules' hvi, hvnwell, hvdifftap and hvpoly sections
+RULES.update({
+    "hvi.1": 600,             # hvi width
+    "hvi.2a": 700,            # hvi spacing
+    "hvi.5": 700,             # hvi spacing to nwell
+    "hvnwell.8": 2000,        # HV nwell spacing to any nwell on another net
+    "hvdifftap.14": 290,      # diff width inside hvi
+    "hvdifftap.15a": 300,     # HV diff spacing
+    "hvdifftap.15b": 370,     # n+ diff spacing to non-abutting p+ tap inside hvi
+    "hvdifftap.17": 330,      # HV nwell enclosure of p+ diff
+    "hvdifftap.19": 330,      # HV nwell enclosure of n+ tap
+    "hvdifftap.22": 180,      # hvi enclosure of diff and tap
+    "hvdifftap.23": 180,      # diff and tap outside hvi spacing to hvi
+    "hvpoly.13": 500,         # gate length inside hvi
+})
+
 # Rule roles of the primitives -> the kit's rule names
 RULE_ROLES = {
     "gate.min_width": "difftap.2",
+    "gate.thick_min_width": "hvdifftap.14",
     "diff.space": "difftap.3",
+    "diff.thick_space": ("hvdifftap.15a", "hvdifftap.15b"),
     "nwell.tap_enclosure": "difftap.10",
+    "nwell.thick_tap_enclosure": "hvdifftap.19",
     "nwell.space": "nwell.2a",
+    "nwell.thick_space": "hvnwell.8",
     "poly.space": "poly.2",
+    "gate.thick_space": "poly.2",
     "gate.diff_extension": "poly.7",
     "gate.endcap": "poly.8",
     "contact.size": "licon.1",
@@ -161,8 +213,9 @@ RULE_ROLES = {
     "poly_contact.pdiff_space": "licon.9",
     "poly_contact.mark_enclosure": "licon.15",
     "implant.enclosure": "nsdm.enc",
+    "implant.thick_enclosure": "nsdm.enc",
     "tap.implant_enclosure": "nsdm.enc",
-    "thick_oxide.enclosure": None,
+    "thick_oxide.enclosure": "hvdifftap.22",
     "local.space": "li.3",
     "local.contact_end_enclosure": "li.5",
     "local.via_enclosure": "ct.4",

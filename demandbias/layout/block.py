@@ -4,7 +4,7 @@ import klayout.db as kdb
 
 from ..circuits.description import Cluster, Group, Resistor
 from .drawing import Drawing, Rect
-from .mirror import draw_cluster, draw_mirror
+from .mirror import draw_cluster, draw_mirror, is_thick
 from .route import Channels
 
 
@@ -33,6 +33,10 @@ def _draw_part(drawing, block, part, x):
     raise TypeError(part)
 
 
+def _thick(kit, row):
+    return is_thick(kit, getattr(row, "fingers", ()))
+
+
 def draw_block(kit, layout, block):
     """Draw the block as a new cell of layout; returns the drawing and its rows."""
     drawing = Drawing(kit, layout, block.name)
@@ -45,6 +49,10 @@ def draw_block(kit, layout, block):
         scratch = kdb.Layout()
         scratch.dbu = layout.dbu
         trial = _draw_part(Drawing(kit, scratch, "trial"), block, part, 0)
+
+        # wider well spacing on both sides of a thick-oxide row
+        if rows and (_thick(kit, rows[-1]) or _thick(kit, trial)):
+            x_next = rows[-1].outline.x2 + kit.rule("nwell.thick_space")
         x = x_next - trial.outline.x1
         row = _draw_part(drawing, block, part, x)
         rows.append(row)

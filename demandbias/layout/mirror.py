@@ -63,22 +63,23 @@ def _finger_row(drawing, shapes, names, nets_of, x, y):
     return fingers
 
 
-def _clearance(kit):
+def _clearance(kit, thick):
     """Space between the fingers' outline (implant and poly heads included) and the inside of their ring."""
+    if thick:
+        return max(kit.rule("diff.thick_space"), kit.rule("local.space"), kit.rule("implant.thick_enclosure"))
     return max(kit.rule("diff.space"), kit.rule("local.space"), kit.rule("implant.enclosure"))
+
+
+def is_thick(kit, fingers):
+    return any(kit.device(finger.role).get("thick_oxide") for _, finger in fingers)
 
 
 def _ring_around(drawing, fingers, polarity, rail, bars=()):
     extent = fingers[0][1].extent
     for _, finger in fingers[1:]:
         extent = extent.union(finger.extent)
-    ring = draw_ring(drawing, extent.grown(_clearance(drawing.kit)), polarity, rail, bars)
-
-    # thick oxide covers the ring too: the tap would otherwise sit too close to it, and the gaps between fingers
-    # are narrower than its spacing
-    if any(drawing.kit.device(finger.role).get("thick_oxide") for _, finger in fingers):
-        drawing.box("thick_oxide", ring.outer.grown(drawing.rule("thick_oxide.enclosure")))
-    return ring
+    thick = is_thick(drawing.kit, fingers)
+    return draw_ring(drawing, extent.grown(_clearance(drawing.kit, thick)), polarity, rail, bars, thick)
 
 
 def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, rail, dummies, x, y):
@@ -99,8 +100,8 @@ def draw_mirror(drawing, name, role, width, lengths, counts, nets, gate_nets, ra
         raise LayoutError(f"mirror {name}: a matched row needs a dummy at each end")
     shapes = [FingerShape(kit, role, width, [length]) for length in lengths]
     order = [DUMMY] * dummies + centroid_order(counts) + [DUMMY] * dummies
-    clearance = _clearance(kit)
-    implant = rule("implant.enclosure")
+    clearance = _clearance(kit, shapes[0].thick)
+    implant = shapes[0].implant
     band = ring_width(kit)
     stack = len(lengths)
 

@@ -51,13 +51,16 @@ class FingerShape:
         for length in lengths:
             if not device["min_l"] <= length <= device["max_l"]:
                 raise LayoutError(f"gate length {length} nm is outside {device['min_l']} to {device['max_l']} nm for {role}")
-        if width < max(device["min_w"], kit.rule("gate.min_width")):
+        self.thick = bool(device.get("thick_oxide"))
+        if width < max(device["min_w"], kit.rule("gate.thick_min_width" if self.thick else "gate.min_width")):
             raise LayoutError(f"finger width {width} nm is under the transistor width rule of {role}")
         if width % kit.grid or any(length % kit.grid for length in lengths):
             raise LayoutError(f"finger sizes must lie on the {kit.grid} nm grid")
         self.kit, self.role, self.width, self.lengths = kit, role, width, list(lengths)
         self.device = device
         rule = kit.rule
+        self.implant = rule("implant.thick_enclosure" if self.thick else "implant.enclosure")
+        self.gate_space = rule("gate.thick_space" if self.thick else "poly.space")
         cut = rule("contact.size")
 
         # source and drain ends
@@ -69,7 +72,7 @@ class FingerShape:
         self.head = self.head_gap + cut + rule("contact.poly_end_enclosure")
         self.left = self.head
         self.right = rule("gate.endcap")
-        self.height = 2 * self.end + sum(lengths) + rule("poly.space") * (len(lengths) - 1)
+        self.height = 2 * self.end + sum(lengths) + self.gate_space * (len(lengths) - 1)
         self.pitch = kit.snap(self.width + self.right + rule("poly.space") + self.left)
 
         # gate contact pads must not touch within a stack
@@ -111,7 +114,7 @@ class FingerShape:
         starts, y = [], self.end
         for length in self.lengths:
             starts.append(y)
-            y += length + self.kit.rule("poly.space")
+            y += length + self.gate_space
         return starts
 
 
@@ -125,7 +128,7 @@ def draw_finger(drawing, shape, x, y, nets):
     width, height = shape.width, shape.height
     cut = rule("contact.size")
     diff = drawing.box("diff", Rect(x, y, x + width, y + height))
-    implant = rule("implant.enclosure")
+    implant = shape.implant
     reach = Rect(x - implant, y - implant, x + width + implant, y + height + implant)
 
     # where neighbours' implants would stand closer than their spacing rule, each fills its whole pitch so they merge
@@ -135,7 +138,7 @@ def draw_finger(drawing, shape, x, y, nets):
         reach = Rect(min(reach.x1, x - shape.left - space // 2), reach.y1,
                      max(reach.x2, x + width + shape.right + space - space // 2), reach.y2)
     drawing.box(device["implant"], reach)
-    if device.get("thick_oxide"):
+    if shape.thick:
         drawing.box("thick_oxide", diff.grown(rule("thick_oxide.enclosure")))
         implant = max(implant, rule("thick_oxide.enclosure"))
     finger = Finger(shape.role, width, shape.lengths, diff)

@@ -22,12 +22,12 @@ def ring_width(kit):
     return kit.snap(kit.rule("contact.size") + 2 * kit.rule("contact.tap_end_enclosure"))
 
 
-def draw_ring(drawing, inner, polarity, net, bars=()):
+def draw_ring(drawing, inner, polarity, net, bars=(), thick_oxide=False):
     """Draw a ring just outside the rectangle inner, with optional tap bars across it between rows.
 
     polarity "n" draws an n+ tap ring in an nwell that covers the ring and all it encloses (for PMOS),
     "p" a p+ tap ring on the substrate (for NMOS). bars lists the lower edge of each bar, which is as wide as
-    the ring's sides.
+    the ring's sides. A ring around thick-oxide fingers lies in thick oxide itself, together with its well.
     """
     kit = drawing.kit
     rule = drawing.rule
@@ -78,5 +78,12 @@ def draw_ring(drawing, inner, polarity, net, bars=()):
         ring.pins += [Pin(net, strap, "up"), Pin(net, strap, "down")]
 
     if polarity == "n":
-        ring.well = drawing.box("nwell", outer.grown(rule("nwell.tap_enclosure")))
+        enclosure = rule("nwell.thick_tap_enclosure" if thick_oxide else "nwell.tap_enclosure")
+        ring.well = drawing.box("nwell", outer.grown(enclosure))
+
+    # Thick oxide covers the whole ring and its well, since the taps would otherwise sit too close to its edge and
+    # the gaps between fingers are narrower than its spacing. SKY130 also wants every HV well inside hvi (hvnwell.9).
+    if thick_oxide:
+        covered = ring.well if ring.well is not None else outer
+        drawing.box("thick_oxide", covered.grown(rule("thick_oxide.enclosure")))
     return ring
