@@ -153,16 +153,16 @@ Two layout and bench problems came up on the way. The first array drew each unit
 
 ## CI time
 
-In the same run on this 8-core machine, the spec check took 134 s and the faults check 85 s of wall time, and the whole `signoff run` took 221 s wall. An earlier run of the same rows took 18 CPU minutes (user time), most of it in the 120 mismatch runs and the fault copy's 120. The architecture budgets 50 CPU minutes for SKY130's spec check and 20 for its faults, so the bias rows use well under half of their share.
-
-A whole `.ci/run` of both kits on a clean clone, with an empty HOME and held to two cores with `taskset -c 0,1`, took 15 min 11 s on 2026-12-20. The steps took 28 s for the Python environment, 42 s to install klayout-pex, 110 s to build both kits and extract the SG13G2 cells, and 731 s for `make test`. Within that, pytest took 85 s, the kit's KLayout LVS deck about 20 s, and the two `signoff run`s then ran side by side.
+A whole `.ci/run` of both kits on a clean clone of commit 98c0a92, with an empty HOME and held to two cores with `taskset -c 0,1`, took 20 min 6 s on 2026-12-20. The steps took 31 s for the Python environment, 47 s to install klayout-pex, 117 s to build both kits and extract the SG13G2 cells, and 1011 s for `make test`. Within that, pytest took 147 s, the kit's KLayout LVS deck about 20 s, and the two `signoff run`s then ran side by side on the two cores. The table gives each check's wall time from that run.
 
 | Check | SKY130 | SG13G2 |
 |---|---|---|
-| drc | 28 s | 63 s |
-| lvs | 6 s | 41 s |
-| pex | 46 s | 41 s |
-| spec | 380 s | 65 s |
-| faults | 247 s | none listed yet |
+| drc | 26 s | 48 s |
+| lvs | 6 s | 7 s |
+| pex | 42 s | 6 s (reads klayout-pex's netlists from the build step) |
+| spec | 586 s | 165 s |
+| faults (mirror_double) | 260 s | 239 s |
 
-SKY130's spec and faults checks set the length of the run. The architecture's budget table gives SG13G2 35 CPU minutes for all its checks and faults, and its checks so far take about four minutes of wall time beside SKY130, because its spec check has no mismatch runs yet. The hour leaves about 45 minutes for the blocks still to come.
+The SG13G2 spec check grew from 65 s to 165 s with its 120 mismatch runs, and its fault copy rebuilds the kit and runs klayout-pex again before repeating them. SKY130's spec check took 380 s in the two-core run of the previous step and 586 s here, because it now shares the two cores with SG13G2's mismatch runs for longer. The `make signoff` run of the Results section, on eight cores, took 4 min 18 s of wall time and 27 CPU minutes.
+
+The architecture's budget table gives 55 CPU minutes to SKY130's spec check, 10 to its faults and 35 to all of SG13G2's checks and faults, 115 in all for a run of 60 minutes on two cores. The bias block and its fault now use 27 CPU minutes on both kits together, which leaves about 40 minutes of the hour for the blocks still to come.
