@@ -20,7 +20,7 @@ def intent(block, kit):
         members = [block.device(name) for name in group.members]
         groups.append({
             "name": group.name,
-            "kind": "mirror",
+            "kind": group.kind,
             "rail": group.rail,
             "needs": ["centroid", "dummies", "ring"],
             "devices": [{"name": device.name, "role": device.role, "source": device.source, "drain": device.drain,

@@ -7,6 +7,10 @@ class DescriptionError(ValueError):
     pass
 
 
+KINDS = ("mirror", "interdigitated", "common_centroid")
+PAIRS = ("interdigitated", "common_centroid")
+
+
 @dataclass
 class Device:
     """A transistor made of identical fingers; a stack has one gate per entry of gates, source side first."""
@@ -38,7 +42,8 @@ class Resistor:
 
 @dataclass
 class Group:
-    """A matched group: one unit-finger mirror with its dummies inside its own guard ring."""
+    """A matched group with its dummies inside its own guard ring: a unit-finger mirror, or a pair of two devices
+    drawn interdigitated in one row or as a common-centroid quad."""
 
     name: str
     members: tuple
@@ -46,6 +51,12 @@ class Group:
     dummies: int = 1
     centroid: bool = True
     ring: bool = True
+    kind: str = "mirror"
+
+    @property
+    def rows(self):
+        """How many rows the group is drawn in; every row has its dummies at both ends."""
+        return 2 if self.kind == "common_centroid" else 1
 
 
 @dataclass
@@ -82,7 +93,8 @@ class Block:
         for group in self.groups:
             first = self.device(group.members[0])
             found.append(Device(f"{group.name}_dummy", first.role, first.width, tuple(first.lengths),
-                                (group.rail,) * len(first.lengths), group.rail, group.rail, 2 * group.dummies))
+                                (group.rail,) * len(first.lengths), group.rail, group.rail,
+                                2 * group.dummies * group.rows))
         return found
 
     def all_devices(self):
@@ -124,11 +136,25 @@ class Block:
                 raise DescriptionError(f"{self.name}: resistor {resistor.name} needs at least one segment")
         grouped = set()
         for group in self.groups:
+            if group.kind not in KINDS:
+                raise DescriptionError(f"{self.name}: group {group.name} is of kind {group.kind!r}, which is none of {', '.join(KINDS)}")
             members = [self.device(name) for name in group.members]
+            pair = group.kind in PAIRS
+            if pair and len(members) != 2:
+                raise DescriptionError(f"{self.name}: pair {group.name} has {len(members)} members; it needs exactly two")
+            if not members:
+                raise DescriptionError(f"{self.name}: group {group.name} has no members")
             first = members[0]
+
+            # a pair's gates may differ, but both devices need the same fingers, one gate each
+            if pair:
+                if len(first.lengths) != 1:
+                    raise DescriptionError(f"{self.name}: pair {group.name} has a stack of {len(first.lengths)} gates; a pair takes one")
+                if first.fingers % 2:
+                    raise DescriptionError(f"{self.name}: pair {group.name} has {first.fingers} fingers per device; "
+                                           "no order of an odd count sets both centroids together")
             for member in members[1:]:
-                if (member.role, member.width, tuple(member.lengths), tuple(member.gates)) != (
-                        first.role, first.width, tuple(first.lengths), tuple(first.gates)):
+                if self._matched(member, pair) != self._matched(first, pair):
                     raise DescriptionError(f"{self.name}: group {group.name} mixes fingers; {member.name} differs from {first.name}")
             for name in group.members:
                 if name in grouped:
@@ -149,6 +175,11 @@ class Block:
             if not any(port in self.nets_of(item) for item in [*self.devices, *self.resistors]):
                 raise DescriptionError(f"{self.name}: port {port} reaches no device")
         return self
+
+    @staticmethod
+    def _matched(device, pair):
+        """What the devices of a group share: a mirror's devices also share their gate nets, a pair's their fingers."""
+        return (device.role, device.width, tuple(device.lengths)) + ((device.fingers,) if pair else (tuple(device.gates),))
 
     @staticmethod
     def nets_of(item):

@@ -156,11 +156,13 @@ RULES = {
     "Act.a": 150,         # Activ width
     "Act.b": 210,         # Activ space
     "TGO.c": 340,         # ThickGateOx extension over GatPoly over Activ
+    "TGO.e": 860,         # ThickGateOx space
     "Gat.b": 180,         # GatPoly space
     "Gat.c": 180,         # GatPoly extension over Activ (end cap)
     "pSD.b": 310,         # pSD space or notch
     "pSD.c1": 30,         # pSD enclosure of P+Activ in PWell
     "pSD.i": 300,         # pSD enclosure of a PFET gate
+    "pSD.i1": 400,        # pSD enclosure of a PFET gate in ThickGateOx
     "Cnt.a": 160,         # Cont width, minimum and maximum
     "Cnt.b": 180,         # Cont space
     "Cnt.c": 70,          # Activ enclosure of Cont
@@ -218,6 +220,8 @@ RULE_ROLES = {
     "implant.enclosure": "pSD.i",
     "tap.implant_enclosure": "pSD.c1",
     "thick_oxide.enclosure": "TGO.c",
+    "thick_oxide.space": "TGO.e",
+    "thick_oxide.implant_enclosure": "pSD.i1",
     "local.space": "M1.b",
     "local.contact_end_enclosure": "M1.c1",
     "local.via_enclosure": "V1.c",

@@ -163,6 +163,8 @@ RULE_ROLES = {
     "implant.enclosure": "nsdm.enc",
     "tap.implant_enclosure": "nsdm.enc",
     "thick_oxide.enclosure": None,
+    "thick_oxide.space": None,
+    "thick_oxide.implant_enclosure": None,
     "local.space": "li.3",
     "local.contact_end_enclosure": "li.5",
     "local.via_enclosure": "ct.4",

@@ -2,9 +2,10 @@
 
 import klayout.db as kdb
 
-from ..circuits.description import Cluster, Group, Resistor
-from .drawing import Drawing, Rect
+from ..circuits.description import PAIRS, Cluster, Group, Resistor
+from .drawing import Drawing, LayoutError, Rect
 from .mirror import draw_cluster, draw_mirror
+from .pair import draw_common_centroid, draw_interdigitated
 from .route import Channels
 
 
@@ -14,10 +15,17 @@ def _draw_part(drawing, block, part, x):
     if isinstance(part, Group):
         members = [block.device(name) for name in part.members]
         first = members[0]
-        counts = {device.name: device.fingers for device in members}
-        nets = {device.name: {"source": device.source, "drain": device.drain} for device in members}
-        return draw_mirror(drawing, part.name, first.role, first.width, first.lengths, counts, nets, first.gates,
-                           part.rail, part.dummies, x, 0)
+        if part.kind == "mirror":
+            counts = {device.name: device.fingers for device in members}
+            nets = {device.name: {"source": device.source, "drain": device.drain} for device in members}
+            return draw_mirror(drawing, part.name, first.role, first.width, first.lengths, counts, nets, first.gates,
+                               part.rail, part.dummies, x, 0)
+        if part.kind not in PAIRS:
+            raise LayoutError(f"group {part.name} is of kind {part.kind!r}, which no primitive draws")
+        nets = {device.name: {"gate": device.gates[0], "source": device.source, "drain": device.drain} for device in members}
+        draw = draw_interdigitated if part.kind == "interdigitated" else draw_common_centroid
+        return draw(drawing, part.name, first.role, first.width, first.lengths[0], first.fingers, nets, part.rail,
+                    x, 0, part.dummies)
     if isinstance(part, Cluster):
         devices = []
         polarity = None

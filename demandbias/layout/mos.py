@@ -58,10 +58,17 @@ class FingerShape:
         self.kit, self.role, self.width, self.lengths = kit, role, width, list(lengths)
         self.device = device
         rule = kit.rule
+        self.implant = rule("implant.enclosure")
+        if device.get("thick_oxide"):
+            self.implant = max(self.implant, rule("thick_oxide.implant_enclosure"))
         cut = rule("contact.size")
 
-        # source and drain ends
-        self.end = kit.snap(max(rule("contact.diff_end_enclosure") + cut + rule("contact.gate_space"), rule("gate.diff_extension")))
+        # source and drain ends. Below a certain gate length the local metal over the two contact rows would come
+        # closer than its spacing rule, so the rows move away from the gate.
+        span = sum(lengths) + rule("poly.space") * (len(lengths) - 1)
+        crowded = rule("local.space") + 2 * rule("local.contact_end_enclosure") - span
+        gate_space = max(rule("contact.gate_space"), -(-crowded // 2))
+        self.end = kit.snap(max(rule("contact.diff_end_enclosure") + cut + gate_space, rule("gate.diff_extension")))
 
         # poly head: the contact keeps the p+ diff spacing on both roles so every finger has one shape
         self.head_gap = max(rule("poly_contact.diff_space"), rule("poly_contact.pdiff_space"))
@@ -69,7 +76,7 @@ class FingerShape:
         self.head = self.head_gap + cut + rule("contact.poly_end_enclosure")
         self.left = self.head
         self.right = rule("gate.endcap")
-        self.height = 2 * self.end + sum(lengths) + rule("poly.space") * (len(lengths) - 1)
+        self.height = 2 * self.end + span
         self.pitch = kit.snap(self.width + self.right + rule("poly.space") + self.left)
 
         # gate contact pads must not touch within a stack
@@ -125,19 +132,12 @@ def draw_finger(drawing, shape, x, y, nets):
     width, height = shape.width, shape.height
     cut = rule("contact.size")
     diff = drawing.box("diff", Rect(x, y, x + width, y + height))
-    implant = rule("implant.enclosure")
-    reach = Rect(x - implant, y - implant, x + width + implant, y + height + implant)
-
-    # where neighbours' implants would stand closer than their spacing rule, each fills its whole pitch so they merge
-    gap = shape.pitch - width - 2 * implant
-    if gap < rule("implant.space"):
-        space = shape.pitch - width - shape.left - shape.right
-        reach = Rect(min(reach.x1, x - shape.left - space // 2), reach.y1,
-                     max(reach.x2, x + width + shape.right + space - space // 2), reach.y2)
-    drawing.box(device["implant"], reach)
+    implant = shape.implant
+    drawing.box(device["implant"], _cover(shape, diff, implant, rule("implant.space")))
+    outline = Rect(x - shape.left, y - implant, x + width + shape.right, y + height + implant)
     if device.get("thick_oxide"):
-        drawing.box("thick_oxide", diff.grown(rule("thick_oxide.enclosure")))
-        implant = max(implant, rule("thick_oxide.enclosure"))
+        oxide = drawing.box("thick_oxide", _cover(shape, diff, rule("thick_oxide.enclosure"), rule("thick_oxide.space")))
+        outline = outline.union(oxide)
     finger = Finger(shape.role, width, shape.lengths, diff)
 
     # gates and their contact heads
@@ -149,7 +149,11 @@ def draw_finger(drawing, shape, x, y, nets):
         cx2 = x - shape.head_gap
         contact = drawing.box("contact", Rect(cx2 - cut, centre - cut // 2, cx2, centre + cut // 2))
         enclosure = rule("contact.poly_enclosure")
-        drawing.box("poly", Rect(x - shape.head, contact.y1 - enclosure, contact.x2 + enclosure, contact.y2 + enclosure))
+
+        # a gate shorter than the contact leaves no poly beyond it on the diffusion side, so the head takes the end
+        # enclosure there as well as on its far side
+        beyond = rule("contact.poly_end_enclosure") if length < cut else enclosure
+        drawing.box("poly", Rect(x - shape.head, contact.y1 - enclosure, contact.x2 + beyond, contact.y2 + enclosure))
         drawing.box("poly_contact_mark", contact.grown(rule("poly_contact.mark_enclosure")))
         end = rule("local.contact_end_enclosure")
         local = drawing.box("local", Rect(contact.x1 - end, contact.y1, contact.x2 + end, contact.y2), net)
@@ -166,5 +170,16 @@ def draw_finger(drawing, shape, x, y, nets):
         pad = local_to_lower(drawing, local_rect, net)
         setattr(finger, f"{which}_pad", pad)
 
-    finger.extent = Rect(x - shape.left, y - implant, x + width + shape.right, y + height + implant)
+    finger.extent = outline
     return finger
+
+
+def _cover(shape, diff, enclosure, space):
+    """A layer that encloses the diffusion. Where neighbours' shapes would stand closer than their spacing rule,
+    each fills its whole pitch so that they merge."""
+    cover = diff.grown(enclosure)
+    if shape.pitch - diff.width - 2 * enclosure < space:
+        gap = shape.pitch - diff.width - shape.left - shape.right
+        cover = Rect(min(cover.x1, diff.x1 - shape.left - gap // 2), cover.y1,
+                     max(cover.x2, diff.x2 + shape.right + gap - gap // 2), cover.y2)
+    return cover
