@@ -157,6 +157,7 @@ RULES = {
     "Act.a": 150,         # Activ width
     "Act.b": 210,         # Activ space
     "TGO.c": 340,         # ThickGateOx extension over GatPoly over Activ
+    "TGO.e": 860,         # ThickGateOx space
     "Gat.b": 180,         # GatPoly space
     "Gat.b1": 250,        # space between unrelated 3.3 V GatPoly over Activ regions
     "Gat.c": 180,         # GatPoly extension over Activ (end cap)
@@ -229,6 +230,7 @@ RULE_ROLES = {
     "implant.thick_enclosure": "pSD.i1",
     "tap.implant_enclosure": "pSD.c1",
     "thick_oxide.enclosure": "TGO.c",
+    "thick_oxide.space": "TGO.e",
     "local.space": "M1.b",
     "local.contact_end_enclosure": "M1.c1",
     "local.via_enclosure": "V1.c",

@@ -216,6 +216,7 @@ RULE_ROLES = {
     "implant.thick_enclosure": "nsdm.enc",
     "tap.implant_enclosure": "nsdm.enc",
     "thick_oxide.enclosure": "hvdifftap.22",
+    "thick_oxide.space": "hvi.2a",
     "local.space": "li.3",
     "local.contact_end_enclosure": "li.5",
     "local.via_enclosure": "ct.4",
