@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KITS := sky130 sg13g2
-CELLS := sice_bias sice_tile
+CELLS := sice_bias sice_rcdcomp sice_rcd sice_tile
 
 .PHONY: all test pytest klayout-lvs signoff signoff-sky130 signoff-sg13g2 clean $(KITS) pex
 

@@ -1,9 +1,14 @@
 * iq: quiescent current of sice_tile with the reverse-current detector disabled
 * The bias outputs of the second release's blocks are loaded at their operating voltage and count in the sum.
 
-Xdut vdd 0 en_rcd ibias_osc ibias_pg sice_tile
+Xdut vdd 0 en_rcd ibias_osc ibias_pg vlp vln sel_rcd rcd_out sice_tile
 Vvdd vdd 0 {vdd}
 Ven en_rcd 0 0
+Vsel sel_rcd 0 0
+
+* the bridge is open between harvests, so both sensed drains rest at ground
+Vlp vlp 0 0
+Vln vln 0 0
 Vosc ibias_osc 0 {v_osc_load}
 Vpgen ibias_pg 0 {v_pgen_load}
 

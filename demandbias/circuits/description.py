@@ -94,7 +94,7 @@ class Block:
             first = self.device(group.members[0])
             found.append(Device(f"{group.name}_dummy", first.role, first.width, tuple(first.lengths),
                                 (group.rail,) * len(first.lengths), group.rail, group.rail,
-                                2 * group.dummies * group.rows))
+                                2 * group.dummies * group.rows, first.body))
         return found
 
     def all_devices(self):

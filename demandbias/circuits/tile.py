@@ -1,15 +1,17 @@
 """sice_tile: the bias and sensing tile, which grows block by block."""
 
-from . import bias
+from . import bias, rcd
 from .description import Composite
 
-PORTS = ("vdd", "vss", "en_rcd", "ibias_osc", "ibias_pg")
+PORTS = ("vdd", "vss", "en_rcd", "ibias_osc", "ibias_pg", "vlp", "vln", "sel_rcd", "rcd_out")
 
 
 def describe(kit):
     bias_block = bias.describe(kit)
-    wiring = {port: port for port in bias_block.ports}
-    wiring["ibias_rcd_tail"] = "rcd_tail"
-    wiring["ibias_rcd_load"] = "rcd_load"
-    wiring["vdd_core"] = "vdd"
-    return Composite("sice_tile", PORTS, [("xbias", bias_block, wiring)]).validate()
+    bias_wiring = {port: port for port in bias_block.ports}
+    bias_wiring["ibias_rcd_tail"] = "rcd_tail"
+    bias_wiring["ibias_rcd_load"] = "rcd_load"
+    bias_wiring["vdd_core"] = "vdd"
+    detector = rcd.describe(kit)
+    detector_wiring = {port: port for port in detector.ports}
+    return Composite("sice_tile", PORTS, [("xbias", bias_block, bias_wiring), ("xrcd", detector, detector_wiring)]).validate()

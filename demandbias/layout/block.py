@@ -45,8 +45,9 @@ def _thick(kit, row):
     return is_thick(kit, getattr(row, "fingers", ()))
 
 
-def draw_block(kit, layout, block):
-    """Draw the block as a new cell of layout; returns the drawing and its rows."""
+def draw_block(kit, layout, block, labels=True):
+    """Draw the block as a new cell of layout; returns the drawing and its rows. A composite's own devices are
+    drawn without port labels, since the composite labels only its own ports."""
     drawing = Drawing(kit, layout, block.name)
     gap = kit.rule("nwell.space")
     rows, x_next = [], 0
@@ -72,7 +73,7 @@ def draw_block(kit, layout, block):
     channels = Channels(drawing, core, rails=(block.supply, block.ground))
     pins = [pin for row in rows for pin in row.pins]
     channels.route(pins, core.x2 + gap)
-    for port in block.ports:
+    for port in block.ports if labels else ():
         shape = channels.port_shape(port)
         end = Rect(shape.x1, shape.y1, shape.x1 + shape.height, shape.y2)
         drawing.port("upper", end, port)

@@ -30,7 +30,7 @@ def _draw_composite(kit, layout, composite, drawn):
     # own devices at the bottom, in the composite's own cell
     shapes = []
     if composite.own is not None:
-        drawing, _, channels = draw_block(kit, layout, composite.own)
+        drawing, _, channels = draw_block(kit, layout, composite.own, labels=False)
         shapes += [(port, channels.port_shape(port)) for port in composite.own.ports]
     else:
         drawing = Drawing(kit, layout, composite.name)

@@ -1,0 +1,42 @@
+* rcd_delay: detector delay at 10 mV overdrive in each direction from a 100 mV start, burst bias running
+* The trip point comes from a DC sweep of the same run, and both steps are taken about it.
+
+Xbias vdd 0 vdd ibias_osc ibias_pg rcd_tail rcd_load vdd sice_bias
+Xdut vdd 0 vlp vln 0 vdd rcd_tail rcd_load rcd_out sice_rcd
+Vvdd vdd 0 {vdd}
+Vosc ibias_osc 0 {v_osc_load}
+Vpgen ibias_pg 0 {v_pgen_load}
+Vhalf half 0 {vdd/2}
+Vlp vlp 0 0
+
+* sel_rcd low senses vln: forward current first, then it reverses, then forward again
+.param vtrip=0
+Vln vln 0 dc 0 pwl(0 {vtrip-0.1} 20u {vtrip-0.1} 20.001u {vtrip+0.01} 40u {vtrip+0.01}
++ 40.001u {vtrip+0.1} 60u {vtrip+0.1} 60.001u {vtrip-0.01} 80u {vtrip-0.01})
+
+* the logic that rcd_out drives
+Cout rcd_out 0 10f
+
+.nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
+
+.control
+dc vln -0.05 0.05 0.0002
+meas dc trip find v(vln) when v(rcd_out)=v(half) fall=1
+let trip_mv = 1e3 * trip
+echo "trip_mv = $&trip_mv"
+alterparam vtrip = $&trip
+reset
+tran 5n 80u
+meas tran falls when v(rcd_out)=v(half) fall=1 from=20u
+meas tran rises when v(rcd_out)=v(half) rise=1 from=60u
+let fall_us = 1e6 * (falls - 20e-6)
+let rise_us = 1e6 * (rises - 60e-6)
+let delay = fall_us
+if rise_us > fall_us
+  let delay = rise_us
+end
+echo "fall_us = $&fall_us"
+echo "rise_us = $&rise_us"
+echo "delay_us = $&delay"
+.endc
+.end
