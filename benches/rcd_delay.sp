@@ -11,8 +11,8 @@ Vlp vlp 0 0
 
 * sel_rcd low senses vln: forward current first, then it reverses, then forward again
 .param vtrip=0
-Vln vln 0 dc 0 pwl(0 {vtrip-0.1} 20u {vtrip-0.1} 20.001u {vtrip+0.01} 40u {vtrip+0.01}
-+ 40.001u {vtrip+0.1} 60u {vtrip+0.1} 60.001u {vtrip-0.01} 80u {vtrip-0.01})
+Vln vln 0 dc 0 pwl(0 {vtrip-0.1} 10u {vtrip-0.1} 10.001u {vtrip+0.01} 20u {vtrip+0.01}
++ 20.001u {vtrip+0.1} 30u {vtrip+0.1} 30.001u {vtrip-0.01} 40u {vtrip-0.01})
 
 * the logic that rcd_out drives
 Cout rcd_out 0 10f
@@ -20,17 +20,22 @@ Cout rcd_out 0 10f
 .nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
 
 .control
-dc vln -0.05 0.05 0.0002
+* a coarse sweep, then a fine one about its crossing
+dc vln -0.05 0.05 0.002
+meas dc coarse find v(vln) when v(rcd_out)=v(half) fall=1
+let low = coarse - 0.002
+let high = coarse + 0.002
+dc vln $&low $&high 0.0001
 meas dc trip find v(vln) when v(rcd_out)=v(half) fall=1
 let trip_mv = 1e3 * trip
 echo "trip_mv = $&trip_mv"
 alterparam vtrip = $&trip
 reset
-tran 5n 80u
-meas tran falls when v(rcd_out)=v(half) fall=1 from=20u
-meas tran rises when v(rcd_out)=v(half) rise=1 from=60u
-let fall_us = 1e6 * (falls - 20e-6)
-let rise_us = 1e6 * (rises - 60e-6)
+tran 20n 40u
+meas tran falls when v(rcd_out)=v(half) fall=1 from=10u
+meas tran rises when v(rcd_out)=v(half) rise=1 from=30u
+let fall_us = 1e6 * (falls - 10e-6)
+let rise_us = 1e6 * (rises - 30e-6)
 let delay = fall_us
 if rise_us > fall_us
   let delay = rise_us

@@ -34,6 +34,7 @@ def bench_params(kit):
     for name in bias.BRANCHES:
         lines.append(f".param v_{name}_load={bench['loads'][name]}")
     lines.append(f".param pg_start_drop={bench['pg_drop']} nb_start={bench['nb']}")
+    lines.append(f".param control_rating={kit.ratings['control']} power_rating={kit.ratings['power']}")
     return "\n".join(lines) + "\n"
 
 

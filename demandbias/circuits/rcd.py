@@ -19,11 +19,11 @@ SIZES = {
         "pull": {"width": 420, "length": 4000},
     },
     "sg13g2": {
-        "pair": {"width": 4000, "length": 4000, "fingers": 4},
-        "offset": {"width": 500, "length": 3000},
-        "load": {"width": 1000, "length": 8000, "fingers": 2},
+        "pair": {"width": 2000, "length": 8000, "fingers": 4},
+        "offset": {"width": 500, "length": 4500},
+        "load": {"width": 4000, "length": 4000, "fingers": 2},
         "swing": {"width": 300, "length": 1000},
-        "stage": {"width": 500, "length": 1000},
+        "stage": {"width": 4000, "length": 1000},
         "buffer": {"p_width": 1000, "n_width": 500, "length": 500},
         "logic": {"p_width": 300, "n_width": 300, "length": 130},
         "switch": {"width": 4000, "length": 600},
@@ -52,7 +52,7 @@ def describe_comp(kit):
         mos("mn_swing", n, swing, "tail", "d1", "tail"),
 
         # second stage pulled up by the load branch, then the buffer
-        mos("mn_stage", n, stage, "d1", "vss", "load"),
+        mos("mn_stage", n, stage, "d1", "vss", "load", fingers=stage.get("fingers", 1)),
         mos("mp_out", p, buffer, "load", "vdd", "out", "p_width"),
         mos("mn_out", n, buffer, "load", "vss", "out", "n_width"),
 

@@ -26,6 +26,7 @@ class Kit:
         self.layers = dict(module.LAYERS)
         self.layer_roles = dict(module.LAYER_ROLES)
         self.supplies = dict(module.SUPPLIES)
+        self.ratings = dict(module.RATINGS)
         self.parts = dict(module.PARTS)
         self.devices = dict(module.DEVICES)
         self.resistors = dict(getattr(module, "RESISTORS", {}))

@@ -72,6 +72,9 @@ LAYER_ROLES = {
 # Nominal supplies in V: the control supply and the gate-drive supply of the power devices
 SUPPLIES = {"vdd": 1.2, "vddh": 3.0}
 
+# Gate-oxide ratings in V, from the SG13G2 Process Specification, sections 2.1 and 2.2 (LV) and 2.4 and 2.5 (HV)
+RATINGS = {"control": 1.65, "power": 3.3}
+
 # The device role that each part of a block takes on this kit
 PARTS = {
     "control_n": "sg13_lv_nmos",

@@ -59,6 +59,9 @@ LAYER_ROLES = {
 # Nominal supplies in V: the control supply and the gate-drive supply of the power devices
 SUPPLIES = {"vdd": 1.8, "vddh": 5.0}
 
+# Gate-oxide ratings in V, from the SKY130 device documentation (operating voltages where the SPICE models are valid)
+RATINGS = {"control": 1.95, "power": 5.5}
+
 # The device role that each part of a block takes on this kit
 PARTS = {
     "control_n": "nfet_01v8",
