@@ -26,13 +26,13 @@ The table below keeps each finding with its fix and the test or run that covers 
      - High
      - The detector is enabled together with the harvest into the inductor and is armed after about 2 us. The harvest ends on the first falling edge of rcd_out after arming. The time-out is longer than the longest harvest from V_OUT = 0. A detector with swapped inputs never falls, so the time-out lets C_OUT discharge and the fault shows.
      - Icarus cases for both polarities of rcd_out. The rcd_swapped fault entry, which must fail reverse_charge under signoff.
-     - State machine, reverse-current detector and system bench, not built yet. Open as spec:reverse_charge and faults.
+     - The detector is drawn on both kits (design note of the reverse-current detector). The state machine and system bench are not built yet. Open as spec:reverse_charge and faults.
    * - 3
      - Reverse charge grows with the square of the turn-off lateness over 14 us, so the 1% limit leaves 1.4 us. Near zero current the sensed drain moves at only 2 to 7 mV/us. A comparator that meets the 10 mV delay row is then 1 to 3 us late on the ramp. An 8 mV offset adds 1 to 3.5 us, and sampling rcd_out on the 1 MHz clock adds up to 1 us. Together that is 3 to 10% reverse charge.
      - High
      - We budget the detector in current rather than voltage. The trip point is placed a few millivolts below ground and counts in the mean of the offset row. The sensed switch is sized to 10 to 30 Ohm at ff_cold to steepen the ramp. The falling edge of rcd_out acts on the bridge without passing through the clock, and the current left after an early trip freewheels.
      - The reverse_charge row at all three corners. A run outside CI with plus and minus 8 mV in series with the comparator input. A ramp form of the rcd_delay bench.
-     - Reverse-current detector (section III.D) and system bench, not built yet. Open as spec:rcd_offset, spec:rcd_delay and spec:reverse_charge.
+     - The detector's trip point is designed about 3 mV below ground by a resistor under one input device. The ramp form of the delay bench is the project's row rcd_ramp, met on SG13G2 after extraction (design note of the reverse-current detector). SKY130 misses rcd_delay after extraction. The system bench is not built yet. Open as spec:rcd_offset, sice_tile_sky130:spec:rcd_delay and spec:reverse_charge.
    * - 4
      - A 1 MHz clock is too coarse for the hand-over from S1 and S2 to the bridge. Switching both on the same tick overlaps them and shorts C_OUT through C_PZ, which gives 2.1% reverse charge (6.5% with 40 ns of overlap). A full 1 us of dead time sends the inductor current through the body diodes, which cuts the efficiency to 39 to 43% and pulls vlp to -0.7 V. With 20 ns of dead time the figures are 0.004% and 79%.
      - High
@@ -50,7 +50,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - Medium
      - The comparator gates are kept within the rating of the control devices, by a tighter clamp or by a series resistor with a second clamp. A new binding row, stress, limits the largest oxide voltage on the power devices and on both comparators' inputs to 100% of the rating.
      - The stress row at the three corners.
-     - Peak detector (section III.C), reverse-current detector and system bench, not built yet. Open as spec:stress.
+     - The detector's input gates are held to the project's row rcd_stress, at most 72% of the rating on SG13G2 after extraction (design note of the reverse-current detector). The peak detector and system bench are not built yet. Open as spec:stress.
    * - 7
      - After a harvest, V_RECT cannot follow V_PZ below the threshold of the PMOS in the passive negative voltage converter (section III.B), so it decays slowly. The filter output then sits at -12 to -58 mV for about 2 ms. After a flip it recovers in 0.5 to 0.7 ms, and after reset nothing is blanked at all. A blanking time sized from the filter's time constant lets d_pk fire near V_PZ = 0. That wastes a flip, costs 28% of the output power and disturbs gamma.
      - Medium
@@ -128,7 +128,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - Medium
      - The earliest trip of the detector (the designed trip point plus the 3-sigma offset, divided by the resistance of the sensed switch) must leave less than (vmax - V_OUT) C_node / t_dead. That is about 0.6 mA on SKY130 and 0.35 mA on SG13G2.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress row.
-     - Reverse-current detector, power stage and system bench, not built yet. Open as brief:case:harvest_end_leftover.
+     - The detector is drawn, and its earliest trip over mismatch is the next step. The power stage and system bench are not built yet. Open as brief:case:harvest_end_leftover.
    * - 17
      - A flip ends with S1 and S2 opening while the bridge is off, after a whole number of microseconds of W. Current left in L_S drives the node up to the PMOS junction clamp. With C_PZ at 14 nF, W = 17 and W = 18 both give 6.14 V (112% of 5.5 V at ff_cold). On SG13G2 an error of 0.4 to 0.6 us gives 3.9 V (119%). The passives of Table I pass only because W = 18 ends 0.08 us before the current crosses zero.
      - High
@@ -140,7 +140,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - High
      - R_sense is sized for each kit from both sides. The earliest trip at ff_cold bounds it from below, and the late-trip budget and the efficiency row at ss_hot bound it from above. On SG13G2 it is at least 16 Ohm.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress and harvest_efficiency rows.
-     - Reverse-current detector, power stage and system bench, not built yet. Open as brief:case:harvest_end_leftover.
+     - The detector is drawn, and its earliest trip over mismatch is the next step. The power stage and system bench are not built yet. Open as brief:case:harvest_end_leftover.
    * - 19
      - With clk stopped through blanking, the comparator is held in reset for the first 100 us or so after a harvest, while the filter output sits on its clamp. The stress row then passes whether or not the clamp keeps the input gate within its rating. Without that protection the gate sees 2.78 V on a 1.95 V oxide (143%).
      - Medium
