@@ -22,7 +22,7 @@ SIZES = {
         "pair": {"width": 2000, "length": 8000, "fingers": 4},
         "offset": {"width": 500, "length": 4500},
         "load": {"width": 4000, "length": 4000, "fingers": 2},
-        "swing": {"width": 300, "length": 1000},
+        "swing": {"width": 300, "length": 10000},
         "stage": {"width": 4000, "length": 1000},
         "buffer": {"p_width": 1000, "n_width": 500, "length": 500},
         "logic": {"p_width": 300, "n_width": 300, "length": 130},

@@ -46,12 +46,14 @@ Sizes are in um, and a count is the fingers of each side.
 | mn_load_a, mn_load_b | 2 x (1/8) | 2 x (4/4) |
 | r_offset | 0.69 x 4.1, xhigh_po | 0.5 x 4.5, rhigh |
 | mn_stage | 0.5/1 | 4/1 |
-| mn_swing | 0.42/1 | 0.3/1 |
+| mn_swing | 0.42/1 | 0.3/10 |
 | Output inverter, P and N | 1/0.5 and 0.5/0.5 | 1/0.5 and 0.5/0.5 |
 | mn_iso_n, mn_iso_p | 4/0.5, nfet_g5v0d10v5 | 4/0.6, sg13_hv_nmos |
 | mn_pull | 0.42/4 | 0.3/4 |
 
 The SG13G2 sizes answer its small headroom. With the input at ground, the first SG13G2 sizing put the tail at only 0.33 V and the NMOS load's gate at 0.26 V, so mp_in_a had about 70 mV across it and sat at the edge of triode. The first stage's gain was then too low to hide the second stage's threshold, and the trip point moved from -4 to -22 mV when mn_stage changed length. A narrower, longer pair (W/L of 1 per side) lifts the tail to 0.37 to 0.40 V, and a wider load (W/L of 2 per side) lowers d2 to 0.16 to 0.19 V. mn_stage is sized to the load's current density at twice its current, so that d1 sits near d2 at the trip. Both matched pairs keep at least 16 um2 of gate per device for the offset row.
+
+mn_swing was first 0.3/1 um on SG13G2 as well. Run at the crossings, its leakage from tail into d1 at ff and 85 C moved the trip point to +45.5 mV at ff_hot_low and +8.6 mV at ff_rhigh, and rcd_delay read 1.05 us at ff_hot_low (`signoff sim signoff/sice_tile_sg13g2.toml rcd_delay rcd_ramp rcd_stress --corner CROSSINGS` on 2026-12-20, on the extracted netlist). At 0.3/10 um the schematic trips at +1.3 mV at ff_hot_low and -1.3 mV at ff_rhigh, and -4.2 to -5.3 mV at the specification's corners.
 
 ## Results
 
