@@ -76,9 +76,11 @@ def test_delay_follows_gm_over_c(kit, comparator, tmp_path):
               "let found = rises - 10.001e-6\necho \"rest = $&found_rest\"\necho \"delay = $&found\"\n"
     step = run(kit, comparator, tmp_path / "step", "rising edge at 10 mV overdrive", body, control, ["rest", "delay"])
 
+    # gm times the overdrive is the least current that charges d1 on its way from rest, so the integrator estimate
+    # is an upper bound; the window is narrower than a factor of 2 on either side of where both kits land
     hand = cap * abs(d1_trip - step["rest"]) / (gm * OVERDRIVE)
     assert 1e-15 < cap < 1e-11 and 1e-7 < gm < 1e-4
-    assert 0.5 < step["delay"] / hand < 2, (step["delay"], hand, cap, gm, d1_trip, step["rest"])
+    assert 0.35 < step["delay"] / hand < 0.75, (step["delay"], hand, cap, gm, d1_trip, step["rest"])
 
 
 def test_comparator_netlist_brings_out_d1(kit, comparator):

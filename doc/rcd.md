@@ -8,7 +8,7 @@ The comparator's input pair is PMOS, so its input common mode can sit at ground.
 
 The NMOS mirror load (mn_load_a as the diode on mp_in_b's side, mn_load_b on mp_in_a's) is drawn as the interdigitated pair. Its output d1 drives the second stage, mn_stage, whose pull-up is sice_bias's ibias_rcd_load branch (500 nA) directly, so the second stage needs no bias of its own. An inverter turns the second stage into rcd_out at vdd levels. mn_swing, a diode from tail to d1, keeps mn_load_b out of deep triode while the sensed node is high.
 
-r_offset, one high-value poly bar between the tail and mp_in_a's source, sets the designed trip point. Half the tail current through it lowers mp_in_a's gate drive by I R, so the comparator trips when the sensed node sits about I R below ground. At the kits' nominal sheet resistance that is 250 nA times 11.9 kOhm on SKY130 and 250 nA times 12.2 kOhm on SG13G2, both about -3 mV. A resistor keeps the offset out of the matched pairs, which then stay exactly symmetric. On SG13G2 the trip point moves by 0.33 mV over the three corners after extraction (see Results).
+r_offset, one high-value poly bar between the tail and mp_in_a's source, sets the designed trip point. Half the tail current through it lowers mp_in_a's gate drive by I R, so the comparator trips when the sensed node sits about I R below ground. At the kits' nominal sheet resistance that is 250 nA times 11.9 kOhm on SKY130 and 250 nA times 12.2 kOhm on SG13G2, both about -3 mV. A resistor keeps the offset out of the matched pairs, which then stay exactly symmetric. On SG13G2 the trip point moves by 1.1 mV over the three corners after extraction (see Results).
 
 With en_rcd low the burst branches carry no current. mn_off then holds d1 at ground and mp_off holds the second stage's output at vdd, so rcd_out rests low and nothing draws static current. The tile's iq row holds with the detector in place, at 213.5 to 222.7 nA on SG13G2 and 188.5 to 204.9 nA on SKY130 (the `make signoff` run of the Results section).
 
@@ -57,18 +57,18 @@ mn_swing was first 0.3/1 um on SG13G2 as well. Run at the crossings, its leakage
 
 ## Results
 
-The SG13G2 figures are after klayout-pex's extraction, from `make signoff` on commit 87f8436 on 2026-12-20, which ran both configurations side by side. Both ended SIGNOFF OPEN with lock, drc, lvs, pex and faults passing on all four cells, and on SG13G2 with these rows, iq and bias_mismatch met. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
+The SG13G2 figures are after klayout-pex's extraction, from `make signoff` on commit 0848f0f on 2026-12-20, which ran both configurations side by side. Both ended SIGNOFF OPEN with lock, drc, lvs, pex and faults passing on all four cells, and on SG13G2 with these rows, iq and bias_mismatch met. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
 
 | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| rcd_delay, slower edge | at most 1 us | 0.42 us | 0.46 us | 0.38 us |
-| Trip point (DC) | | -3.68 mV | -3.73 mV | -4.02 mV |
-| rcd_ramp, late_7_us (own row) | at most 0.15 us | +0.027 us | -0.045 us | +0.046 us |
-| Lag at 2 and 7 mV/us | | 0.75, 0.55 us | 0.66, 0.49 us | 0.88, 0.62 us |
-| Trip level at 2 and 7 mV/us | | -2.18, +0.19 mV | -2.41, -0.31 mV | -2.26, +0.33 mV |
-| rcd_stress (own row) | at most 100% | 72.2% | 71.4% | 71.4% |
+| rcd_delay, slower edge | at most 1 us | 0.48 us | 0.52 us | 0.44 us |
+| Trip point (DC) | | -4.63 mV | -5.26 mV | -4.16 mV |
+| rcd_ramp, late_7_us (own row) | at most 0.15 us | -0.076 us | -0.220 us | +0.030 us |
+| Lag at 2 and 7 mV/us | | 0.82, 0.59 us | 0.73, 0.53 us | 0.89, 0.62 us |
+| Trip level at 2 and 7 mV/us | | -3.00, -0.53 mV | -3.81, -1.54 mV | -2.39, +0.21 mV |
+| rcd_stress (own row) | at most 100% | 72.4% | 71.5% | 71.5% |
 
-A preview of the offset row on the SG13G2 schematic, `signoff sim` of rcd_delay at tt with 40 samples on 2026-12-20, gave trip points from -7.7 to -0.5 mV with a sigma of 1.82 mV, so 3 sigma is 5.5 mV against the 8 mV row. The next issue runs that row on the extracted netlist at three corners.
+A preview of the offset row on the SG13G2 schematic with the first mn_swing (0.3/1 um), `signoff sim` of rcd_delay at tt with 40 samples on 2026-12-20, gave trip points from -7.7 to -0.5 mV with a sigma of 1.82 mV, so 3 sigma is 5.5 mV against the 8 mV row. The next issue runs that row on the extracted netlist at three corners.
 
 SKY130 is drawn, LVS clean and placed in the tile, but it does not meet rcd_delay yet. After Magic's extraction the rising edge takes 1.06 us at tt (`signoff sim signoff/sice_tile_sky130.toml rcd_delay --corner tt`, 2026-12-20), against 0.37 us on the schematic, with the trip point at -4.25 mV. Its rcd benches are therefore not in the SKY130 configuration, and the rows stay open (signoff/pending). The same run also showed that every point of the bench's DC sweep needs gmin stepping on the extracted SKY130 netlist, so one run took about 6 minutes, which the CI budget cannot hold three times per bench. Both need work before the SKY130 rows go into CI.
 
@@ -81,7 +81,7 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 `tests/test_rcd_hand.py` runs two checks on the comparator's schematic at tt with seed 5, fed 500 nA into tail and into load.
 
 - The trip point from the DC sweep agrees with a slow transient ramp (0.1 mV/us) within 0.7 mV, and it must lie between -8 and -1 mV. A swapped sense or a doubled trip point falls outside.
-- The rising delay at 10 mV overdrive agrees within a factor of 2 with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. In a run of the same decks on 2026-12-20 this gave 0.25 us by hand against 0.15 us simulated on SG13G2 (gm 4.2 uS, C1 103 fF), and 0.20 us against 0.13 us on SKY130 (gm 4.1 uS, C1 22 fF).
+- The rising delay at 10 mV overdrive is compared with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. gm Vod is the least current that charges d1 on that swing, so the estimate is an upper bound, and the test holds the simulated delay to 0.35 to 0.75 of it. That window is narrower than a factor of 2 about both kits' figures, so a doubled or halved C1 or gm falls outside it. In a run of the same decks on 2026-12-20 this gave 0.37 us by hand against 0.18 us simulated on SG13G2 (gm 4.3 uS, C1 98 fF, ratio 0.49), and 0.20 us against 0.13 us on SKY130 (gm 4.1 uS, C1 22 fF, ratio 0.67). With the first mn_swing (0.3/1 um) the SG13G2 ratio was 0.61; the weaker clamp lets d1 rest lower, so more of its swing is charged by more than gm Vod.
 
 ## Open points
 
