@@ -70,6 +70,19 @@ The SG13G2 figures are after klayout-pex's extraction, from `make signoff` on co
 
 A preview of the offset row on the SG13G2 schematic with the first mn_swing (0.3/1 um), `signoff sim` of rcd_delay at tt with 40 samples on 2026-12-20, gave trip points from -7.7 to -0.5 mV with a sigma of 1.82 mV, so 3 sigma is 5.5 mV against the 8 mV row. The next issue runs that row on the extracted netlist at three corners.
 
+### Crossings on SG13G2
+
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_sg13g2.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` on 2026-12-20, on the extracted netlists of commit 0848f0f.
+
+| Corner | Trip point | rcd_delay | late_7_us | rcd_stress |
+|---|---|---|---|---|
+| ss_cold | -4.65 mV | 0.72 us | +0.099 us | 76.3% |
+| ff_hot_low | +1.31 mV | 0.40 us | +0.611 us (missed) | 67.5% |
+| ff_rhigh | -1.27 mV | 0.56 us | +0.507 us (missed) | 68.1% |
+| ss_rlow | -6.09 mV | 0.42 us | -0.379 us | 76.7% |
+
+rcd_delay and rcd_stress hold at every crossing, including ss_cold, where the burst is about half its typical value. The ramp row misses at the two fast crossings, because the trip point rises to -1.3 and +1.3 mV there, and the lag then lands the switch-off after zero current. The cause has not been split yet. The first stage's gain and the second stage's threshold both move with the process, and either moves the systematic part of the trip point. This is listed as open (signoff/pending, the SG13G2 crossings row), and the fix belongs with the offset row of the next issue, for example a second stage matched to the load in length or a designed offset that tracks the first stage.
+
 SKY130 is drawn, LVS clean and placed in the tile, but it does not meet rcd_delay yet. After Magic's extraction the rising edge takes 1.06 us at tt (`signoff sim signoff/sice_tile_sky130.toml rcd_delay --corner tt`, 2026-12-20), against 0.37 us on the schematic, with the trip point at -4.25 mV. Its rcd benches are therefore not in the SKY130 configuration, and the rows stay open (signoff/pending). The same run also showed that every point of the bench's DC sweep needs gmin stepping on the extracted SKY130 netlist, so one run took about 6 minutes, which the CI budget cannot hold three times per bench. Both need work before the SKY130 rows go into CI.
 
 ### The ramp row
@@ -87,5 +100,5 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 
 - SKY130 misses rcd_delay after extraction (1.06 us at tt), and its benches are too slow in the DC sweep. Its ramp and stress rows are not in its configuration yet.
 - rcd_offset over mismatch is the next issue, on both kits.
-- The crossing corners have not been run for the detector.
+- SG13G2 misses the ramp row at the ff_hot_low and ff_rhigh crossings (see Crossings on SG13G2). The SKY130 detector's crossings have not been run.
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end.
