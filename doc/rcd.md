@@ -102,3 +102,17 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 - rcd_offset over mismatch is the next issue, on both kits.
 - SG13G2 misses the ramp row at the ff_hot_low and ff_rhigh crossings (see Crossings on SG13G2). The SKY130 detector's crossings have not been run.
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end.
+
+## CI time
+
+A whole `.ci/run` of both kits on a clean clone of commit 2595f99, with an empty HOME and held to two cores with `taskset -c 0,1`, took 27 min 16 s on 2026-12-20. The steps took 30 s for the Python environment, 48 s to install klayout-pex, 210 s to build both kits and extract the four SG13G2 cells, and 1348 s for `make test`, of which pytest took 243 s.
+
+| Check | SKY130 | SG13G2 |
+|---|---|---|
+| drc | 38 s | 59 s |
+| lvs | 43 s | 53 s |
+| pex | 59 s | 53 s |
+| spec | 819 s | 432 s |
+| faults (mirror_double) | 243 s | 358 s |
+
+Against the bias block's run (20 min 6 s), the build grew by 93 s, mostly klayout-pex on the two detector cells and the larger tile, and SG13G2's spec check grew by 267 s with its nine detector runs. SKY130's spec check grew by 233 s although it runs no detector bench, because it shares the two cores with SG13G2's checks for longer and its iq bench now simulates the detector in the tile. The run stays inside the hour, with about 33 minutes left for the SKY130 detector rows, the offset rows and the blocks still to come.
