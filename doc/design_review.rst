@@ -68,7 +68,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - High
      - The budget was recut to about 115 CPU minutes. Each mismatch bench is one DC sweep or one bisection per run, the short form of the system bench stays under 2 minutes a corner, both configurations run side by side, each fault copy rebuilds only its own kit, and CI prints the wall time of every step.
      - A timed run of .ci/run on 2 cores, with the seconds of each check taken from report.json.
-     - .ci/run prints the wall time of each step. A run of the project as it stands, with the bias block, its mismatch rows and its mirror_double fault on both kits and held to two cores, took 20 min 6 s (design note of the bias block, section CI time). The two-core timing of the full plan can only be taken once the later parts exist.
+     - .ci/run prints the wall time of each step. A run of the project as it stands, with the bias block and its fault on both kits, the detector on both kits and its rows on SG13G2, held to two cores, took 27 min 16 s (design note of the reverse-current detector, section CI time). The two-core timing of the full plan can only be taken once the later parts exist.
    * - 10
      - The system bench did not fit its budget. Stand-ins of 316 to 556 extracted devices ran at 17 to 35 s per ms of circuit time with the 80 kHz clock. One SICE period then takes 9 to 17 minutes a corner, and settling V_OUT takes hours.
      - High
