@@ -17,11 +17,11 @@ Vln vln 0 dc 0 pwl(0 -0.03 10u -0.03 40u 0.03 45u 0.03 46u -0.03 60u -0.03 68.57
 
 .control
 * a coarse sweep, then a fine one about its crossing
-dc vln -0.05 0.05 0.002
+dc vln -0.048 0.048 0.004
 meas dc coarse find v(vln) when v(rcd_out)=v(half) fall=1
-let low = coarse - 0.002
-let high = coarse + 0.002
-dc vln $&low $&high 0.0001
+let low = coarse - 0.004
+let high = coarse + 0.004
+dc vln $&low $&high 0.0005
 meas dc trip find v(vln) when v(rcd_out)=v(half) fall=1
 let trip_mv = 1e3 * trip
 echo "trip_mv = $&trip_mv"

@@ -10,10 +10,12 @@ SIZES = {
     "sky130": {
         "pair": {"width": 4000, "length": 4000, "fingers": 4},
         "offset": {"width": 690, "length": 4100},
-        "load": {"width": 1000, "length": 8000, "fingers": 2},
-        "swing": {"width": 420, "length": 1000},
-        "stage": {"width": 500, "length": 1000},
-        "buffer": {"p_width": 1000, "n_width": 500, "length": 500},
+        "load": {"width": 4000, "length": 8000, "fingers": 2},
+        "swing": {"width": 4000, "length": 1000},
+        "stage": {"width": 2000, "length": 500},
+        "clamp": {"width": 2000, "length": 500, "stack": 2},
+        "catch": {"width": 1000, "length": 500},
+        "buffer": {"p_width": 420, "p_length": 1000, "n_width": 4000, "length": 500},
         "logic": {"p_width": 420, "n_width": 420, "length": 500},
         "switch": {"width": 4000, "length": 500},
         "pull": {"width": 420, "length": 4000},
@@ -24,6 +26,8 @@ SIZES = {
         "load": {"width": 4000, "length": 4000, "fingers": 2},
         "swing": {"width": 300, "length": 10000},
         "stage": {"width": 4000, "length": 1000},
+        "clamp": {"stack": 0},
+        "catch": {"width": 1000, "length": 1000},
         "buffer": {"p_width": 1000, "n_width": 500, "length": 500},
         "logic": {"p_width": 300, "n_width": 300, "length": 130},
         "switch": {"width": 4000, "length": 600},
@@ -32,14 +36,33 @@ SIZES = {
 }
 
 
+def clamp_names(clamp):
+    if not clamp["stack"]:
+        return ()
+    return tuple(f"mn_clamp_{i}" for i in range(1, clamp["stack"] + 1)) + ("mn_clamp_en",)
+
+
+def clamp_stack(role, clamp):
+    """Diode-connected NMOS in series from load down, then a switch on en, so the clamp draws nothing when off."""
+    names = clamp_names(clamp)
+    if not names:
+        return []
+    nets = ["load"] + [f"clamp_{i}" for i in range(1, clamp["stack"] + 1)]
+    devices = [Device(name, role, clamp["width"], (clamp["length"],), (top,), low, top)
+               for name, top, low in zip(names, nets, nets[1:])]
+    return devices + [Device(names[-1], role, clamp["width"], (clamp["length"],), ("en",), "vss", nets[-1])]
+
+
 def describe_comp(kit):
     sizes = SIZES[kit.name]
     p, n = kit.part("control_p"), kit.part("control_n")
     pair, load, offset = sizes["pair"], sizes["load"], sizes["offset"]
     swing, stage, buffer, logic = sizes["swing"], sizes["stage"], sizes["buffer"], sizes["logic"]
+    clamp, catch = sizes["clamp"], sizes["catch"]
 
-    def mos(name, role, size, gate, source, drain, width="width", fingers=1, body=None):
-        return Device(name, role, size[width], (size["length"],), (gate,), source, drain, fingers, body)
+    def mos(name, role, size, gate, source, drain, width="width", fingers=1, body=None, length="length"):
+        return Device(name, role, size[width], (size.get(length, size["length"]),), (gate,), source, drain, fingers,
+                      body)
 
     devices = [
         # input pair in its own well at tail; the resistor under mp_in_a sets the designed trip point below ground
@@ -52,9 +75,17 @@ def describe_comp(kit):
         mos("mn_swing", n, swing, "tail", "d1", "tail"),
 
         # second stage pulled up by the load branch, then the buffer
-        mos("mn_stage", n, stage, "d1", "vss", "load", fingers=stage.get("fingers", 1)),
-        mos("mp_out", p, buffer, "load", "vdd", "out", "p_width"),
+        mos("mn_stage", n, stage, "d1", "vss", "load"),
+
+        # while the second stage is pulled low, d1 is caught a threshold above it instead of rising to the tail,
+        # so the next edge starts next to the stage's threshold
+        mos("mn_catch", n, catch, "d1", "load", "d1"),
+        mos("mp_out", p, buffer, "load", "vdd", "out", "p_width", length="p_length"),
         mos("mn_out", n, buffer, "load", "vss", "out", "n_width"),
+
+        # holds the second stage below the bias's cascode compliance while mn_stage is off, so that the load
+        # branch stays in saturation and does not kick nb, and with it the tail current, when the output flips
+        *clamp_stack(n, clamp),
 
         # disabled: first stage low, second stage high, so out rests low
         mos("mp_en", p, logic, "en", "vdd", "en_b", "p_width"),
@@ -69,9 +100,9 @@ def describe_comp(kit):
     ]
     clusters = [
         Cluster("misc_p", ("mp_out", "mp_en", "mp_off"), "vdd"),
-        Cluster("misc_n", ("mn_swing", "mn_stage", "mn_out", "mn_en", "mn_off"), "vss"),
+        Cluster("misc_n", ("mn_swing", "mn_stage", "mn_catch", "mn_out", "mn_en", "mn_off", *clamp_names(clamp)), "vss"),
     ]
-    floorplan = ("pair_p", "r_offset", "misc_p", "load_n", "misc_n")
+    floorplan = ("r_offset", "pair_p", "load_n", "misc_n", "misc_p")
     return Block("sice_rcdcomp", COMP_PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan).validate(kit)
 
 
