@@ -32,7 +32,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - High
      - We budget the detector in current rather than voltage. The trip point is placed a few millivolts below ground and counts in the mean of the offset row. The sensed switch is sized to 10 to 30 Ohm at ff_cold to steepen the ramp. The falling edge of rcd_out acts on the bridge without passing through the clock, and the current left after an early trip freewheels.
      - The reverse_charge row at all three corners. A run outside CI with plus and minus 8 mV in series with the comparator input. A ramp form of the rcd_delay bench.
-     - The detector's trip point is designed about 3 mV below ground by a resistor under one input device. The ramp form of the delay bench is the project's row rcd_ramp, met on SG13G2 after extraction (design note of the reverse-current detector). SKY130 misses rcd_delay after extraction. The system bench is not built yet. Open as spec:rcd_offset, sice_tile_sky130:spec:rcd_delay and spec:reverse_charge.
+     - The detector's trip point is designed 3 to 5 mV below ground by a resistor under one input device. The ramp form of the delay bench is the project's row rcd_ramp, met on both kits after extraction together with rcd_delay (design note of the reverse-current detector). On SKY130 the trip point that the ramp row needs leaves little room for the offset row. The system bench is not built yet. Open as spec:rcd_offset and spec:reverse_charge.
    * - 4
      - A 1 MHz clock is too coarse for the hand-over from S1 and S2 to the bridge. Switching both on the same tick overlaps them and shorts C_OUT through C_PZ, which gives 2.1% reverse charge (6.5% with 40 ns of overlap). A full 1 us of dead time sends the inductor current through the body diodes, which cuts the efficiency to 39 to 43% and pulls vlp to -0.7 V. With 20 ns of dead time the figures are 0.004% and 79%.
      - High
@@ -50,7 +50,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - Medium
      - The comparator gates are kept within the rating of the control devices, by a tighter clamp or by a series resistor with a second clamp. A new binding row, stress, limits the largest oxide voltage on the power devices and on both comparators' inputs to 100% of the rating.
      - The stress row at the three corners.
-     - The detector's input gates are held to the project's row rcd_stress, at most 72% of the rating on SG13G2 after extraction (design note of the reverse-current detector). The peak detector and system bench are not built yet. Open as spec:stress.
+     - The detector's input gates are held to the project's row rcd_stress, at most 77% of the rating on SKY130 and 72% on SG13G2 after extraction (design note of the reverse-current detector). The peak detector and system bench are not built yet. Open as spec:stress.
    * - 7
      - After a harvest, V_RECT cannot follow V_PZ below the threshold of the PMOS in the passive negative voltage converter (section III.B), so it decays slowly. The filter output then sits at -12 to -58 mV for about 2 ms. After a flip it recovers in 0.5 to 0.7 ms, and after reset nothing is blanked at all. A blanking time sized from the filter's time constant lets d_pk fire near V_PZ = 0. That wastes a flip, costs 28% of the output power and disturbs gamma.
      - Medium

@@ -44,7 +44,7 @@ CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python env
 | demandbias/captotal.py, signoff/magic_sg13g2.toml | klayout-pex's total capacitance of each SG13G2 cell beside Magic's, from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR` | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
-| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, and rcd_delay, rcd_ramp and rcd_stress on the detector (in the SG13G2 configuration only so far); the others planned |
+| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, and rcd_delay, rcd_ramp and rcd_stress on the detector; the others planned |
 | signoff | Sign-off configurations, the locked limits and the open items | In use |
 | doc | Design notes and the design review | In use |
 | tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |
