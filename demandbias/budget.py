@@ -2,9 +2,9 @@
 the range of R_sense that keeps both inside their bounds.
 
 The sensed low-side drain sits at -I R_sense while forward current flows, and the current falls at V_OUT / L_S. A
-trip point V (negative is below ground) leaves I = -V / R_sense of forward current when the comparator decides, and
-the ramp lag, logic and driver delay take slope * delay off it before the bridge opens. A negative leftover is
-reverse current.
+trip point V (negative is below ground) leaves I = -V / R_sense of forward current when the comparator decides. At
+the latest trip the ramp lag, logic and driver delay take slope * delay off it before the bridge opens, and a
+negative leftover is reverse current. The earliest trip gets no such credit, so its bound holds for any lag.
 """
 
 import argparse
@@ -70,7 +70,7 @@ def leftover_ma(trip, r_sense, harvest):
     if r_sense <= 0:
         raise BudgetError(f"R_sense must be positive, not {r_sense}")
     taken = harvest.slope_ma_per_us * (trip.lag_us + harvest.logic_us)
-    return -trip.earliest_mv / r_sense - taken, -trip.latest_mv / r_sense - taken
+    return -trip.earliest_mv / r_sense, -trip.latest_mv / r_sense - taken
 
 
 def _bound(a, b):
@@ -93,7 +93,7 @@ def sense_range(trips, harvest):
         taken = harvest.slope_ma_per_us * (trip.lag_us + harvest.logic_us)
 
         # earliest trip: forward current left at most end_ma; latest: reverse current at most reverse_ma
-        for a, b in ((-trip.earliest_mv, harvest.end_ma + taken), (trip.latest_mv, harvest.reverse_ma - taken)):
+        for a, b in ((-trip.earliest_mv, harvest.end_ma), (trip.latest_mv, harvest.reverse_ma - taken)):
             found = _bound(a, b)
             if found is None:
                 raise BudgetError(f"no R_sense meets the budget at {trip.kit} {trip.corner}")

@@ -19,7 +19,7 @@ def test_harvest_bounds_by_hand():
 def test_leftover_by_hand():
     early, late = leftover_ma(EARLY, 20.0, HARVEST)
     taken = 1.5 / 2.2 * 0.6
-    assert early == pytest.approx(7.5 / 20 - taken)
+    assert early == pytest.approx(7.5 / 20)
     assert late == pytest.approx(-1.5 / 20 - taken)
     assert early > late
 
@@ -44,7 +44,7 @@ def test_greatest_sense_resistance_just_past_the_reverse_bound():
 def test_worst_corner_in_both_orders(order):
     least, _, least_at, _ = sense_range(list(order), HARVEST)
     assert least_at == "ff_cold"
-    assert least == pytest.approx(7.5 / (0.6 + 1.5 / 2.2 * 0.6))
+    assert least == pytest.approx(7.5 / 0.6)
 
 
 def test_positive_latest_trip_bounds_from_below():

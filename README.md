@@ -42,9 +42,10 @@ CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python env
 | demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
 | demandbias/pex.py, demandbias/klayout_lvs.py | klayout-pex extraction of the SG13G2 cells, and the SG13G2 kit's KLayout LVS deck | In use |
 | demandbias/captotal.py, signoff/magic_sg13g2.toml | klayout-pex's total capacitance of each SG13G2 cell beside Magic's, from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR` | In use |
+| demandbias/budget.py, doc/rcd_trip_points.csv | The detector's trip-point budget: current left in L_S at the earliest and latest trip, and the R_sense range, from each corner's measured trip points (`python -m demandbias.budget doc/rcd_trip_points.csv --kit KIT --v-out V --vmax V`) | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
-| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, and rcd_delay, rcd_ramp and rcd_stress on the detector; the others planned |
+| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, and rcd_offset (SG13G2 only so far), rcd_delay, rcd_ramp and rcd_stress on the detector; the others planned |
 | signoff | Sign-off configurations, the locked limits and the open items | In use |
 | doc | Design notes and the design review | In use |
 | tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |

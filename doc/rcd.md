@@ -98,6 +98,29 @@ The SKY130 ramp row holds at ff_cold with 16 ns to spare, because the trip point
 
 The input pair's and the load pair's gate-area centroids coincide exactly on both kits, read back from sice_rcdcomp as built at commit 2974f2e by a scratch script that reuses the extraction and centroid functions of `tests/test_pairs.py` (2026-12-21). A threshold gradient of 1 mV per 100 um therefore adds no offset at the pair's centroid. The pair's two rows lie 5.77 um apart on SKY130 and 10.18 um on SG13G2, so the same gradient would give 0.06 and 0.10 mV between rows, which the quad cancels.
 
+### Offset over mismatch
+
+The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep with the other input at ground, and prints the trip point with the designed offset included. Its 40 fixed-seed samples ran on the extracted netlists of commit 2974f2e with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --samples 40` on 2026-12-21 (the bench was added to a working copy of the configurations). Neither kit meets the row yet.
+
+| Corner | SKY130 mean | sigma | mean less and plus 3 sigma | SG13G2 mean | sigma | mean less and plus 3 sigma |
+|---|---|---|---|---|---|---|
+| tt | -4.22 mV | 1.36 mV | -8.28, -0.15 mV | -4.64 mV | 1.64 mV | -9.55, +0.27 mV |
+| ss_hot | not run | | | -5.27 mV | 1.63 mV | -10.16, -0.37 mV |
+| ff_cold | not run | | | -4.17 mV | 1.68 mV | -9.21, +0.87 mV |
+
+The SG13G2 bench is in its configuration, so CI prints these figures against the listed row. On SKY130 every point of the sweep needs gmin stepping (see Open points), and the 40 runs at tt took 42 CPU minutes, so its 120 runs would take about two CPU hours and are not in CI yet. The mean is set by the ramp row, which needs the trip point at least 3 mV below ground at the corner where it is least negative, so the sigma must come down to about 1.2 mV on SKY130 and 1.0 mV on SG13G2. On SKY130 the previews above show the loads carrying about half the variance.
+
+### Trip-point budget
+
+`python -m demandbias.budget` turns each corner's mean, 3-sigma spread and 7 mV/us lag into the current left in L_S for a given R_sense, and into the range of R_sense that meets both bounds at every corner given. The earliest trip (mean less 3 sigma) leaves -V / R_sense of forward current, which must stay under (vmax - V_OUT) C_node / t_dead with 10 pF and 50 ns. The latest trip (mean plus 3 sigma) leaves that current less V_OUT / L_S times the lag and 0.1 us of logic and driver delay, and a reverse current must stay under V_OUT / L_S times 1.4 us, which gives 1% of reverse charge. The inputs are in `doc/rcd_trip_points.csv`. We take the lowest vddh for vmax and the V_OUT that gives the architecture's bounds (4.5 and 1.5 V on SKY130, 2.7 and 0.95 V on SG13G2), so that the end bound is 0.60 and 0.35 mA.
+
+| Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
+|---|---|---|---|---|---|
+| SKY130 | tt | -8.28 mV | 13.8 Ohm | +0.83 mA, -0.49 mA at 10 Ohm | +0.41 mA, -0.50 mA at 20 Ohm |
+| SG13G2 | tt, ss_hot, ff_cold | -10.16 mV at ss_hot | 29.0 Ohm | +0.64 mA, -0.24 mA at 16 Ohm (ss_hot) | +0.34 mA, -0.26 mA at 30 Ohm (ss_hot) |
+
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 13.8 Ohm on SKY130 at tt and 29 Ohm on SG13G2, where the design review's case 18 asked for 16 Ohm with an 8 mV spread. The SG13G2 figure falls as the offset row is met.
+
 ### Crossings
 
 The crossings were run once outside CI on the extracted netlists of commit 2974f2e, with `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
@@ -122,23 +145,26 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 - The trip point from the DC sweep agrees with a slow transient ramp (0.1 mV/us) within 0.7 mV, and it must lie between -8 and -1 mV. A swapped sense or a doubled trip point falls outside.
 - The rising delay at 10 mV overdrive is compared with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. gm Vod is the least current that charges d1 on that swing, so the estimate is an upper bound, and the test holds the simulated delay to 0.35 to 0.75 of it. That window is narrower than a factor of 2 about the figures it was set on, so a doubled or halved C1 or gm falls outside it. With the sizes of commit 2974f2e, a scratch run of the same decks on 2026-12-21 gave 0.42 us by hand against 0.20 us simulated on SG13G2 (gm 4.3 uS, C1 111 fF, ratio 0.47). SKY130 gave 0.23 us against 0.19 us (gm 4.1 uS, C1 46 fF, ratio 0.82), outside the window, so the SKY130 case is a listed miss in the test (xfail, not strict). Before the output inverter was resized, C1 read 70 fF and the ratio 0.51.
 
+`tests/test_rcd_offset_bench.py` runs the rcd_offset bench itself on the schematics of sice_bias and sice_rcd at tt with mismatch and seed 7, and compares its trip point with a transient ramp of the same deck at 0.1 mV/us. A scratch run of the same decks on 2026-12-21 gave -4.375 mV by the sweep and -4.151 mV by the ramp on SKY130, and -5.887 and -5.830 mV on SG13G2. The test holds them within 0.8 mV and rejects a swapped sense or a doubled trip point, and a sweep that misses the trip point must fail. It runs on the schematics, not on the extracted netlists that the row uses.
+
 ## Open points
 
-- rcd_offset over mismatch is the next issue, on both kits. The schematic previews above put SKY130 at about 1.3 mV of sigma with the trip point that the ramp row needs, which leaves no margin at ss_hot, and SG13G2 at 1.7 to 1.8 mV with a mean of -4.4 to -5.1 mV, which misses (`signoff sim signoff/sice_tile_sg13g2.toml rcd_offset --schematic --samples 40` on a working deck, 2026-12-21).
+- rcd_offset misses on both kits (see Offset over mismatch), and the SKY130 bench runs at tt only, outside CI.
 - On the extracted netlists the DC sweeps still need gmin stepping at many points. On SKY130 it comes from mn_catch and the clamp stack together (either alone converges on the schematic) and from the extracted comparator itself. It costs about a second a point now that the bias is extracted as capacitance only, which the offset row's 120 sweeps a kit must still be sized against.
 - The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings).
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end apart from the crossings above.
 
 ## CI time
 
-A whole `.ci/run` of both kits on a clean clone of commit 2595f99, with an empty HOME and held to two cores with `taskset -c 0,1`, took 27 min 16 s on 2026-12-20. The steps took 30 s for the Python environment, 48 s to install klayout-pex, 210 s to build both kits and extract the four SG13G2 cells, and 1348 s for `make test`, of which pytest took 243 s.
+A whole `.ci/run` of both kits on a clean clone of commit bd2a9c4, with an empty HOME and held to two cores with `taskset -c 0,1`, took 21 min 13 s on 2026-12-21. The steps took 25 s for the Python environment, 44 s to install klayout-pex, 242 s to build both kits and extract the four SG13G2 cells, and 961 s for `make test`, of which pytest took 236 s. Both configurations run side by side in `make test`, so the figures below are wall times that share the two cores.
 
 | Check | SKY130 | SG13G2 |
 |---|---|---|
-| drc | 38 s | 59 s |
-| lvs | 43 s | 53 s |
-| pex | 59 s | 53 s |
-| spec | 819 s | 432 s |
-| faults (mirror_double) | 243 s | 358 s |
+| drc | 32 s | 74 s |
+| lvs | 33 s | 39 s |
+| pex | 42 s | 39 s |
+| spec | 489 s | 376 s |
+| faults (mirror_double) | 140 s | 316 s |
 
-Against the bias block's run (20 min 6 s), the build grew by 93 s, mostly klayout-pex on the two detector cells and the larger tile, and SG13G2's spec check grew by 267 s with its nine detector runs. SKY130's spec check grew by 233 s although it runs no detector bench, because it shares the two cores with SG13G2's checks for longer and its iq bench now simulates the detector in the tile. The run stays inside the hour, with about 33 minutes left for the SKY130 detector rows, the offset rows and the blocks still to come.
+Against the plan's budget table, the build and pytest together took about 8 minutes of wall time, against 13 CPU minutes in their lines. Their CPU time was not measured. SKY130's spec step, with the detector's nine runs now in it, took 8 minutes while sharing the cores, against 55 CPU minutes that must also hold the offset rows, the dynamic comparator and the system bench. Its faults step fell from 243 to 140 s, because sice_bias is now extracted as capacitance only. The whole run took 5 minutes less than the run of commit 2595f99 (27 min 16 s), although SKY130 now runs the detector benches. No step has outgrown its line yet. The step that will is SKY130's offset row, whose 120 runs took 42 CPU minutes for 40 of them at tt (see Offset over mismatch), so the gmin stepping on SKY130 must be solved before that row goes into CI.
+
