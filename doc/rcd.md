@@ -78,7 +78,7 @@ The first SKY130 sizes (mn_stage 0.5/1, mn_swing 0.42/1, loads 2 x (1/8), no cat
 
 Attempt 2 left the rising edge slow in a way that neither stage explained. Probing the extracted tt run showed the tail current at 390 nA instead of 500 nA before the edge, falling to 258 nA during it, while the load branch's current rose to 3.5 uA and nb fell from 0.44 to 0.27 V. The load node had rested at vdd, which takes the load branch's cascode out of saturation, and the edge discharged its inner nodes into nb. The clamp stack of attempt 3 keeps load at 1.2 to 1.3 V and the tail at 498 nA, and cut the rising edge to 0.46 us. The falling edge then dominated, because d1 rests at the tail while the sensed node is below the trip point, and mn_catch (attempt 4) fixed that. The probes of attempts 4 and 7 edited the device lines of the extracted netlists directly, and attempt 7 was then built and run whole (Results).
 
-The ramp row and the offset row pull the trip point in opposite directions on SKY130. The lag at 7 mV/us is 0.60 to 0.74 us, so the trip point must sit at least 3.2 mV below ground at ff_cold, where it is least negative. Attempt 6 does this with r_offset at 4.1 um. The offset row, however, asks for the mean less 3 sigma to stay above -8 mV. Previews on the schematic with 40 samples (`signoff sim ... rcd_offset --schematic --samples 40`, a working deck of the next issue) gave a sigma of 1.66 mV with loads of 2 x (1/8), 1.46 mV with 2 x (2/8) and 1.28 mV with 2 x (4/8), so the loads carry about half the variance. With 2 x (4/8) and a 2 um r_offset the three corners reached -6.46 mV at worst, but that trip point misses the ramp row. The next issue has to lower the sigma or the lag further.
+The ramp row and the offset row pull the trip point in opposite directions on SKY130. The lag at 7 mV/us is 0.60 to 0.74 us, so the trip point must sit at least 3.2 mV below ground at ff_cold, where it is least negative. Attempt 6 does this with r_offset at 4.1 um. The offset row, however, asks for the mean less 3 sigma to stay above -8 mV. Previews on the schematic with 40 samples (`signoff sim ... rcd_offset --schematic --samples 40`, with the rcd_offset bench before it joined the configurations) gave a sigma of 1.66 mV with loads of 2 x (1/8), 1.46 mV with 2 x (2/8) and 1.28 mV with 2 x (4/8), so the loads carry about half the variance. With 2 x (4/8) and a 2 um r_offset the three corners reached -6.46 mV at worst, but that trip point misses the ramp row. The next issue has to lower the sigma or the lag further.
 
 ## Results
 
@@ -105,10 +105,12 @@ The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep wit
 | Corner | SKY130 mean | sigma | mean less and plus 3 sigma | SG13G2 mean | sigma | mean less and plus 3 sigma |
 |---|---|---|---|---|---|---|
 | tt | -4.22 mV | 1.36 mV | -8.28, -0.15 mV | -4.64 mV | 1.64 mV | -9.55, +0.27 mV |
-| ss_hot | not run | | | -5.27 mV | 1.63 mV | -10.16, -0.37 mV |
-| ff_cold | not run | | | -4.17 mV | 1.68 mV | -9.21, +0.87 mV |
+| ss_hot | -5.03 mV | 1.39 mV | -9.20, -0.86 mV | -5.27 mV | 1.63 mV | -10.16, -0.37 mV |
+| ff_cold | -3.54 mV | 1.48 mV | -7.97, +0.90 mV | -4.17 mV | 1.68 mV | -9.21, +0.87 mV |
 
-The SG13G2 bench is in its configuration, so CI prints these figures against the listed row. On SKY130 every point of the sweep needs gmin stepping (see Open points), and the 40 runs at tt took 42 CPU minutes, so its 120 runs would take about two CPU hours and are not in CI yet. The mean is set by the ramp row, which needs the trip point at least 3 mV below ground at the corner where it is least negative, so the sigma must come down to about 1.2 mV on SKY130 and 1.0 mV on SG13G2. On SKY130 the previews above show the loads carrying about half the variance.
+The SG13G2 bench is in its configuration, so CI prints these figures against the listed row. On SKY130 every point of the sweep needs gmin stepping (see Open points), and the 40 runs at tt took 42 CPU minutes, so its 120 runs take about two CPU hours and are not in CI yet. They ran outside CI with the same command. SKY130 meets the row at ff_cold only, and by 0.03 mV. The mean is set by the ramp row, which needs the trip point at least 3 mV below ground at the corner where it is least negative, so the sigma must come down to about 1.2 mV on SKY130 and 1.0 mV on SG13G2. On SKY130 the previews above show the loads carrying about half the variance.
+
+The offset row's crossings on SG13G2 ran once outside CI on the same extracted netlists, with `signoff sim signoff/sice_tile_sg13g2.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` on 2026-12-21. They give mean less and plus 3 sigma of -9.06 and -0.17 mV at ss_cold, -3.86 and +7.92 mV at ff_hot_low, -6.30 and +3.91 mV at ff_rhigh, and -11.18 and -1.05 mV at ss_rlow, with sigmas of 1.48 to 1.96 mV. The mean moves from -6.1 to +2.0 mV over the crossings, which is the same drift of the systematic trip point that the ramp row shows there.
 
 ### Trip-point budget
 
@@ -116,10 +118,10 @@ The SG13G2 bench is in its configuration, so CI prints these figures against the
 
 | Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
 |---|---|---|---|---|---|
-| SKY130 | tt | -8.28 mV | 13.8 Ohm | +0.83 mA, -0.49 mA at 10 Ohm | +0.41 mA, -0.50 mA at 20 Ohm |
+| SKY130 | tt, ss_hot, ff_cold | -9.20 mV at ss_hot | 15.3 Ohm | +0.92 mA, -0.44 mA at 10 Ohm (ss_hot) | +0.46 mA, -0.48 mA at 20 Ohm (ss_hot) |
 | SG13G2 | tt, ss_hot, ff_cold | -10.16 mV at ss_hot | 29.0 Ohm | +0.64 mA, -0.24 mA at 16 Ohm (ss_hot) | +0.34 mA, -0.26 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 13.8 Ohm on SKY130 at tt and 29 Ohm on SG13G2, where the design review's case 18 asked for 16 Ohm with an 8 mV spread. The SG13G2 figure falls as the offset row is met.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 15.3 Ohm on SKY130 and 29 Ohm on SG13G2, both at ss_hot, where the design review's case 18 asked for 16 Ohm with an 8 mV spread. Both figures fall as the offset row is met.
 
 ### Crossings
 
@@ -149,7 +151,7 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 
 ## Open points
 
-- rcd_offset misses on both kits (see Offset over mismatch), and the SKY130 bench runs at tt only, outside CI.
+- rcd_offset misses on both kits (see Offset over mismatch), and the SKY130 bench runs outside CI.
 - On the extracted netlists the DC sweeps still need gmin stepping at many points. On SKY130 it comes from mn_catch and the clamp stack together (either alone converges on the schematic) and from the extracted comparator itself. It costs about a second a point now that the bias is extracted as capacitance only, which the offset row's 120 sweeps a kit must still be sized against.
 - The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings).
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end apart from the crossings above.
