@@ -158,15 +158,15 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 
 ## CI time
 
-A whole `.ci/run` of both kits on a clean clone of commit bd2a9c4, with an empty HOME and held to two cores with `taskset -c 0,1`, took 21 min 13 s on 2026-12-21. The steps took 25 s for the Python environment, 44 s to install klayout-pex, 242 s to build both kits and extract the four SG13G2 cells, and 961 s for `make test`, of which pytest took 236 s. Both configurations run side by side in `make test`, so the figures below are wall times that share the two cores.
+A whole `.ci/run` of both kits on a clean clone of commit b0d2904, with an empty HOME and held to two cores with `taskset -c 0,1`, took 25 min 3 s on 2026-12-21. The steps took 30 s for the Python environment, 51 s to install klayout-pex, 250 s to build both kits and extract the four SG13G2 cells, and 1172 s for `make test`, of which pytest took 396 s. Both configurations run side by side in `make test`, so the figures below are wall times that share the two cores. The run of commit bd2a9c4 the same day, before the SG13G2 offset bench and its test, took 21 min 13 s, with pytest at 236 s and SG13G2's spec step at 376 s.
 
 | Check | SKY130 | SG13G2 |
 |---|---|---|
-| drc | 32 s | 74 s |
-| lvs | 33 s | 39 s |
-| pex | 42 s | 39 s |
-| spec | 489 s | 376 s |
-| faults (mirror_double) | 140 s | 316 s |
+| drc | 37 s | 52 s |
+| lvs | 10 s | 42 s |
+| pex | 42 s | 42 s |
+| spec | 476 s | 504 s |
+| faults (mirror_double) | 110 s | 233 s |
 
-Against the plan's budget table, the build and pytest together took about 8 minutes of wall time, against 13 CPU minutes in their lines. Their CPU time was not measured. SKY130's spec step, with the detector's nine runs now in it, took 8 minutes while sharing the cores, against 55 CPU minutes that must also hold the offset rows, the dynamic comparator and the system bench. Its faults step fell from 243 to 140 s, because sice_bias is now extracted as capacitance only. The whole run took 5 minutes less than the run of commit 2595f99 (27 min 16 s), although SKY130 now runs the detector benches. No step has outgrown its line yet. The step that will is SKY130's offset row, whose 120 runs took 42 CPU minutes for 40 of them at tt (see Offset over mismatch), so the gmin stepping on SKY130 must be solved before that row goes into CI.
+Against the plan's budget table, the build and pytest together took about 11 minutes of wall time, against 13 CPU minutes in their lines. Their CPU time was not measured. SKY130's spec step, with the detector's nine runs now in it, took 8 minutes while sharing the cores, against 55 CPU minutes that must also hold the offset rows, the dynamic comparator and the system bench. SG13G2's spec step grew by 128 s with the 120 offset runs. SKY130's faults step fell from 243 s (commit 2595f99) to 110 s, because sice_bias is now extracted as capacitance only. No step has outgrown its line yet. The step that will is SKY130's offset row, whose 120 runs took about two CPU hours outside CI (see Offset over mismatch), so the gmin stepping on SKY130 must be solved before that row goes into CI.
 
