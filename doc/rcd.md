@@ -121,7 +121,7 @@ The offset row's crossings on SG13G2 ran once outside CI on the same extracted n
 | SKY130 | tt, ss_hot, ff_cold | -9.20 mV at ss_hot | 15.3 Ohm | +0.92 mA, -0.44 mA at 10 Ohm (ss_hot) | +0.46 mA, -0.48 mA at 20 Ohm (ss_hot) |
 | SG13G2 | tt, ss_hot, ff_cold | -10.16 mV at ss_hot | 29.0 Ohm | +0.64 mA, -0.24 mA at 16 Ohm (ss_hot) | +0.34 mA, -0.26 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 15.3 Ohm on SKY130 and 29 Ohm on SG13G2, both at ss_hot, where the design review's case 18 asked for 16 Ohm with an 8 mV spread. Both figures fall as the offset row is met.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 15.3 Ohm on SKY130 and 29 Ohm on SG13G2, both at ss_hot. Case 18 of the design review asked for at least 16 Ohm on SG13G2, with an 8 mV spread. Both figures fall as the offset row is met.
 
 ### Crossings
 
