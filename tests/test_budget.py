@@ -47,6 +47,18 @@ def test_worst_corner_in_both_orders(order):
     assert least == pytest.approx(7.5 / 0.6)
 
 
+SLOW_A = Trip("sg13g2", "ss_hot", -6.0, 1.0, 1.6)
+SLOW_B = Trip("sg13g2", "tt", -4.0, 1.0, 1.6)
+
+
+@pytest.mark.parametrize("order", [(SLOW_A, SLOW_B), (SLOW_B, SLOW_A)])
+def test_greatest_resistance_corner_in_both_orders(order):
+    _, greatest, _, greatest_at = sense_range(list(order), HARVEST)
+    taken = 1.5 / 2.2 * 1.7
+    assert greatest_at == "tt"
+    assert greatest == pytest.approx(3.0 / (taken - HARVEST.reverse_ma))
+
+
 def test_positive_latest_trip_bounds_from_below():
     late_above = Trip("sky130", "tt", 2.0, 3.0, 0.0)
     least, _, _, _ = sense_range([late_above], HARVEST)

@@ -24,9 +24,11 @@ def bench(kit, netlists, control=None, sweep=None):
     head, _, tail = text.partition(".control\n")
     body, _, end = tail.partition(".endc\n")
     if sweep:
+        assert "dc vln -0.018 0.006 0.00025" in body, "the bench's sweep changed; this test must follow it"
         body = body.replace("dc vln -0.018 0.006 0.00025", sweep)
     if control:
-        head = head.replace("Vln vln 0 0", "Vln vln 0 pwl(0 -0.012 10u -0.012 250u 0.012)")
+        assert "Vln vln 0 0\n" in head, "the bench's sensed source changed; this test must follow it"
+        head = head.replace("Vln vln 0 0\n", "Vln vln 0 pwl(0 -0.012 10u -0.012 250u 0.012)\n")
         body = control
     supplies = kit.supplies
     return (f"* rcd_offset bench check\n{ngspice.models(kit, 'tt_mm')}.option seed={SEED}\n.temp 27\n"
