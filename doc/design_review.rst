@@ -159,3 +159,46 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - The recovery run starts about 50 us before a harvest pulse, with the state machine preset to harvest.
      - peak_events in the recovery run at three corners on each kit.
      - System bench, not built yet. Open as brief:case:peak_events.
+
+Cases 22 to 26 came from a reading of the peak detector's and power stage's plans before either block was started, with hand calculations and small ngspice stand-ins on the kits' models. Each case changed the plan and the work orders of those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 7 26 20 17
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Status
+   * - 22
+     - Once a PMOS-input dynamic comparator decides, its common source is switched to vdd, so an input gate at ground carries the whole supply: 1.98 V at SKY130 ff_cold, 101.5% of the 1.95 V rating, with no clamp involved. With the filter resting on its -0.85 V clamp the oxide sees 2.83 V (145%) on SKY130 and 2.17 V (132% of 1.65 V) on SG13G2. The series resistor of the clamp had been planned with the filter, after the comparator's own stress row.
+     - High
+     - The input pair is fed from a current-limited tail that keeps its common source about one threshold above the input, and the decision ends the evaluation. The series resistor and the second clamp belong to sice_dyncomp.
+     - The project row dyn_stress with the input on either clamp at three corners. The locked stress row in the system bench.
+     - Dynamic comparator, not built yet. Open as brief:case:dyn_input_oxide.
+   * - 23
+     - The filter crosses zero tau = 100 us after each extremum, and in operation the extremum's AC amplitude is V_hat / 2. A lateness bound of 185 us left the first SG13G2 extremum only about 1.35 mV of late offset, and a 10 mV offset there is 651 us late and costs 5.9% of V_hat. A bench that drove plus and minus V_hat doubled the slope and hid this.
+     - High
+     - The project row peak_lag drives the piezo from V_PZ = 0 with the kit's I_PZ, so the first extremum has its real curvature. Its bound is 265 us, where cos(omega t) is 0.98 and 1% of V_hat is lost. The comparator's mean trip point is placed early by about tau times the slope. A run outside CI puts the mean and 3-sigma offset in series.
+     - The project row peak_lag at three corners, and the run outside CI with the offset in series.
+     - Peak detector, not built yet. Open as brief:case:first_peak_lag.
+   * - 24
+     - Every decision kicks charge into the 20 MOhm filter node. In a stand-in, a node held at 30 mV settled at 24 mV after 94 clock periods, so a bisection of transients shorter than 5 tau (0.5 ms) misreads the trip point by about 6 mV. A settled bisection through the filter costs about 35 CPU s a sample, or 70 CPU minutes a kit.
+     - High
+     - The reference input sees a replica of the filter's impedance, so that kickback is common-mode, and the bench drives both inputs through their impedances. A short bisection counts only where a long settled run of the same seed agrees within 1 mV, which is checked at one seed. Its cost gets its own line in the budget.
+     - The block's test comparing the short bisection with a settled run. The CI time of each step.
+     - Dynamic comparator, not built yet. Open as brief:case:kickback_replica.
+   * - 25
+     - A transmission gate is weakest in mid-swing, not near ground. At ss_hot a stand-in read 16 times its near-ground resistance at 1.35 V on SG13G2 (4.4 times at 3.25 V on SKY130). Gates sized to 17.6 Ohm near ground gave gamma 0.746 on SG13G2, under the 0.75 limit. The planned second method, the loop resistance from gamma set against the DC figure within a factor of 2, read 49 Ohm against 17.6 Ohm on a correct circuit.
+     - High
+     - The gates are sized for gamma itself, aiming at 0.85 at ss_hot (about 0.74 mm of NMOS and 2.2 mm of PMOS per gate on SG13G2 in the stand-in). The second method integrates the flip in Python from each gate's DC resistance over the range of its terminals.
+     - The project row flip_gamma at three corners, and the test comparing the integrated flip with the transient.
+     - Power stage, not built yet. Open as brief:case:gate_midswing.
+   * - 26
+     - The bound at the end of a harvest assumed 10 pF on the node, but the drawn node holds only 0.8 to 1.6 pF. At SG13G2 ss_hot with V_OUT at 0.75 V, R_sense at 29 Ohm and the earliest trip at -10.16 mV, 0.14 mA is left when the high side opens. In 50 ns on 2.5 pF the node then climbs 2.8 V to the vmax + 0.7 V clamp, which is 103% of the off S2 NMOS's 3.3 V.
+     - Medium
+     - The budget takes each node's extracted capacitance, R_sense and vmax for each corner, and subtracts the fall of the current over the detector's lag and the logic. The dead time at the end of the harvest is 10 to 20 ns.
+     - The budget function's tests. The run with -8 mV in series, printing the node's peak at the end of the harvest. The stress row.
+     - Power stage and system bench, not built yet. Open as brief:case:harvest_end_node_c.
