@@ -20,6 +20,13 @@ Cout rcd_out 0 10f
 .nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
 
 .control
+* signoff's start-up file sets ngbehavior=hsa on SKY130, under which every sweep point starts cold and needs gmin
+* stepping. Unset it after parsing, which keeps the mismatch draws, and source a small deck so that ngspice takes
+* the setting up again; circuit 2 is then this bench's own.
+unset ngbehavior
+source benches/settings.sp
+setcirc 2
+
 * a coarse sweep, then a fine one about its crossing
 dc vln -0.048 0.048 0.004
 meas dc coarse find v(vln) when v(rcd_out)=v(half) fall=1

@@ -14,9 +14,22 @@ Vln vln 0 0
 
 .nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
 
+* The kit's high-value poly model lowers its resistance with the voltage across it and turns negative past some
+* tens of volts, so a Newton step that wanders can settle on a root with r_offset's node at kilovolts. A short
+* iteration limit per sweep point sends such a point back to a cold start instead.
+.option itl2=20
+
 .control
+* signoff's start-up file sets ngbehavior=hsa on SKY130, under which every sweep point starts cold and needs gmin
+* stepping. Unset it after parsing, which keeps the mismatch draws, and source a small deck so that ngspice takes
+* the setting up again; circuit 2 is then this bench's own.
+unset ngbehavior
+source benches/settings.sp
+setcirc 2
 dc vln -0.018 0.006 0.00025
-meas dc trip find v(vln) when v(rcd_out)=v(half) fall=1
+* a fall in the sweep's first or last millivolt means that a point settled off the circuit's own solution, so the
+* measure is kept clear of the ends and fails there instead of printing that point
+meas dc trip find v(vln) when v(rcd_out)=v(half) fall=1 from=-0.017 to=0.005
 let offset_mv = 1e3 * trip
 echo "offset_mv = $&offset_mv"
 .endc

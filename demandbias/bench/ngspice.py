@@ -5,6 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parents[2]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\n"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|timestep too small|could not find", re.I | re.M)
@@ -46,8 +47,9 @@ def models(kit, corner="tt"):
 
 
 def spiceinit(kit=None):
-    """ngspice start-up lines; SG13G2's transistors and resistors are compiled models that must be loaded first."""
-    text = SPICEINIT
+    """ngspice start-up lines; SG13G2's transistors and resistors are compiled models that must be loaded first. The
+    project's root is on the source path, as in signoff's runs, so that a bench can source a file of its own."""
+    text = SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n"
     if kit is None or kit.name == "sky130":
         text += "set ngbehavior=hsa\n"
     elif kit.name == "sg13g2":
