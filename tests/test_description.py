@@ -66,3 +66,12 @@ def test_centroid_order_refuses_two_odd_counts_and_zero():
     with pytest.raises(LayoutError, match="at least one"):
         centroid_order({"a": 0})
     assert centroid_order({"a": 2, "b": 1}) == ["a", "b", "a"]
+
+
+def test_quiet_net_that_reaches_no_device_or_is_a_rail_is_refused(sky130):
+    block = garble(sky130, lambda block: setattr(block, "quiet", ("nosuchnet",)))
+    with pytest.raises(DescriptionError, match="quiet net nosuchnet reaches no device"):
+        block.validate(sky130)
+    block = garble(sky130, lambda block: setattr(block, "quiet", ("vss",)))
+    with pytest.raises(DescriptionError, match="vss is a rail"):
+        block.validate(sky130)

@@ -1,5 +1,8 @@
+import klayout.db as kdb
+
 from demandbias import netlist
 from demandbias.circuits import rcd, tile
+from demandbias.layout.block import draw_block
 
 
 def test_detector_description(kit):
@@ -22,3 +25,19 @@ def test_detector_netlist_holds_the_comparator(kit):
     text = netlist.subckt(rcd.describe(kit), kit)
     assert "Xcomp vdd vss sense rcd_tail rcd_load rcd_out en_rcd sice_rcdcomp" in text.splitlines()
     assert not any(line.startswith("Xmp_in") for line in text.splitlines())
+
+
+def test_quiet_tracks_keep_a_free_track_to_either_neighbour(kit):
+    comp = rcd.describe_comp(kit)
+    layout = kdb.Layout()
+    layout.dbu = kit.dbu
+    _, _, channels = draw_block(kit, layout, comp)
+    pitch = channels.track + channels.space
+    for direction in ("up", "down"):
+        tracks = sorted((rect.y1, rect.y2, net) for (side, net), rect in channels.drawn.items() if side == direction)
+        for (low, high, net), (next_low, _, next_net) in zip(tracks, tracks[1:]):
+            gap = next_low - high
+            if {net, next_net} & set(comp.quiet):
+                assert gap >= pitch + channels.space, f"{net} and {next_net} sit {gap} apart in the {direction} channel"
+            else:
+                assert gap == channels.space

@@ -80,6 +80,7 @@ class Block:
     clusters: list = field(default_factory=list)
     floorplan: tuple = ()  # group and cluster names, left to right
     notes: dict = field(default_factory=dict)
+    quiet: tuple = ()  # high-impedance nets whose channel tracks keep a free track to either neighbour
 
     def device(self, name):
         for device in self.devices:
@@ -174,6 +175,11 @@ class Block:
         for port in self.ports:
             if not any(port in self.nets_of(item) for item in [*self.devices, *self.resistors]):
                 raise DescriptionError(f"{self.name}: port {port} reaches no device")
+        for net in self.quiet:
+            if not any(net in self.nets_of(item) for item in [*self.devices, *self.resistors]):
+                raise DescriptionError(f"{self.name}: quiet net {net} reaches no device")
+            if net in (self.supply, self.ground):
+                raise DescriptionError(f"{self.name}: {net} is a rail and cannot be a quiet net")
         return self
 
     @staticmethod

@@ -71,17 +71,19 @@ def describe_comp(kit):
         mos("mn_load_a", n, load, "d2", "vss", "d2", fingers=load["fingers"]),
         mos("mn_load_b", n, load, "d2", "vss", "d1", fingers=load["fingers"]),
 
-        # keeps mn_load_b out of deep triode while the sensed node is high
-        mos("mn_swing", n, swing, "tail", "d1", "tail"),
+        # keeps mn_load_b out of deep triode while the sensed node is high. A cluster draws gates and drains
+        # upwards and sources downwards, so d1 is named the drain here and leaves only upwards outside the pair.
+        mos("mn_swing", n, swing, "tail", "tail", "d1"),
 
-        # second stage pulled up by the load branch, then the buffer
-        mos("mn_stage", n, stage, "d1", "vss", "load"),
+        # second stage pulled up by the load branch, then the buffer. Their outputs are named sources, so that
+        # each output leaves downwards and its gate upwards; side by side the two drops are Miller capacitance.
+        mos("mn_stage", n, stage, "d1", "load", "vss"),
 
         # while the second stage is pulled low, d1 is caught a threshold above it instead of rising to the tail,
         # so the next edge starts next to the stage's threshold
         mos("mn_catch", n, catch, "d1", "load", "d1"),
-        mos("mp_out", p, buffer, "load", "vdd", "out", "p_width", length="p_length"),
-        mos("mn_out", n, buffer, "load", "vss", "out", "n_width"),
+        mos("mp_out", p, buffer, "load", "out", "vdd", "p_width", length="p_length"),
+        mos("mn_out", n, buffer, "load", "out", "vss", "n_width"),
 
         # holds the second stage below the bias's cascode compliance while mn_stage is off, so that the load
         # branch stays in saturation and does not kick nb, and with it the tail current, when the output flips
@@ -103,7 +105,11 @@ def describe_comp(kit):
         Cluster("misc_n", ("mn_swing", "mn_stage", "mn_catch", "mn_out", "mn_en", "mn_off", *clamp_names(clamp)), "vss"),
     ]
     floorplan = ("r_offset", "pair_p", "load_n", "misc_n", "misc_p")
-    return Block("sice_rcdcomp", COMP_PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan).validate(kit)
+
+    # both stages' outputs are high-impedance, and d1 sees load through the second stage's gain
+    quiet = ("d1", "load")
+    return Block("sice_rcdcomp", COMP_PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan,
+                 quiet=quiet).validate(kit)
 
 
 def describe(kit):

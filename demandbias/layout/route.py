@@ -4,13 +4,52 @@ from .contacts import via
 from .drawing import LayoutError, Rect
 
 
+def column_pitch(kit):
+    """Half the width of a bridge column, and the pitch of columns side by side."""
+    half = kit.rule("via.size") // 2 + kit.rule("lower.via_enclosure")
+    return half, 2 * half + kit.rule("lower.space") + kit.rule("via.space")
+
+
+def column_slots(nets, quiet=()):
+    """Slot of each net's bridge column in one gap, and the slots that the gap needs; a quiet net's column keeps a
+    free slot to either side."""
+    slots, slot = {}, 0
+    for index, net in enumerate(nets):
+        if net in quiet and index:
+            slot += 1
+        slots[net] = slot
+        slot += 2 if net in quiet else 1
+    return slots, slot
+
+
+def plan_bridges(pins, candidates):
+    """For each net with pins in both channels, the index of the candidate x whose bridge column adds the least
+    track to the net's two spans; a tie goes to the rightmost candidate."""
+    spans = {}
+    for pin in pins:
+        sides = spans.setdefault(pin.net, {})
+        low, high = sides.get(pin.direction, (pin.x, pin.x))
+        sides[pin.direction] = (min(low, pin.x), max(high, pin.x))
+    plan = {}
+    for net, sides in spans.items():
+        if len(sides) < 2:
+            continue
+
+        def added(x):
+            return sum(max(0, low - x, x - high) for low, high in sides.values())
+
+        plan[net] = min(range(len(candidates)), key=lambda index: (added(candidates[index]), -index))
+    return plan
+
+
 class Channels:
     """Track plan for the channels above and below a core, drawn once every pin is known."""
 
-    def __init__(self, drawing, core, rails=()):
+    def __init__(self, drawing, core, rails=(), quiet=()):
         self.drawing = drawing
         self.core = core
         self.rails = set(rails)
+        self.quiet = set(quiet)
         rule = drawing.rule
 
         # a signal track is exactly a via's upper landing; rails are twice as wide
@@ -25,30 +64,37 @@ class Channels:
         return self.rail_track if net in self.rails else self.track
 
     def _plan(self, pins):
-        """Give each net one track in each channel that it uses, rails outermost."""
+        """Give each net one track in each channel that it uses, rails outermost. A quiet net's track has an empty
+        track on either side, because a long run beside a switching net couples into a high-impedance node."""
         for direction in ("up", "down"):
             nets = []
             for pin in pins:
                 if pin.direction == direction and pin.net not in nets:
                     nets.append(pin.net)
             nets.sort(key=lambda net: net in self.rails)
+            free = self.track + self.space
             if direction == "up":
                 y = self.core.y2 + self.margin
-                for net in nets:
+                for index, net in enumerate(nets):
+                    if net in self.quiet and index:
+                        y += free
                     self.tracks[direction][net] = Rect(0, y, 0, y + self.width(net))
-                    y += self.width(net) + self.space
+                    y += self.width(net) + self.space + (free if net in self.quiet else 0)
             else:
                 y = self.core.y1 - self.margin
-                for net in nets:
+                for index, net in enumerate(nets):
+                    if net in self.quiet and index:
+                        y -= free
                     self.tracks[direction][net] = Rect(0, y - self.width(net), 0, y)
-                    y -= self.width(net) + self.space
+                    y -= self.width(net) + self.space + (free if net in self.quiet else 0)
 
-    def route(self, pins, bridge_x):
-        """Draw every drop and track; nets that use both channels get a bridge column right of bridge_x."""
+    def route(self, pins, bridges):
+        """Draw every drop and track; a net that uses both channels is joined by a lower-metal column at the x that
+        bridges gives it."""
         drawing = self.drawing
         self._plan(pins)
         spans = {direction: {} for direction in self.tracks}
-        half = drawing.rule("via.size") // 2 + drawing.rule("lower.via_enclosure")
+        half, _ = column_pitch(drawing.kit)
 
         for pin in pins:
             track = self.tracks[pin.direction][pin.net]
@@ -64,9 +110,10 @@ class Channels:
             spans[pin.direction][pin.net] = (min(low, pin.x), max(high, pin.x))
 
         both = [net for net in self.tracks["up"] if net in self.tracks["down"]]
-        pitch = 2 * half + drawing.rule("lower.space") + drawing.rule("via.space")
-        for index, net in enumerate(both):
-            x = drawing.kit.snap(bridge_x + index * pitch)
+        for net in both:
+            if net not in bridges:
+                raise LayoutError(f"net {net} uses both channels and has no bridge column")
+            x = bridges[net]
             top, bottom = self.tracks["up"][net], self.tracks["down"][net]
             column = Rect(x - half, bottom.cy, x + half, top.cy)
             drawing.check_spacing("lower", column, net, "lower.space")
