@@ -6,6 +6,7 @@ import klayout.db as kdb
 import pytest
 
 from demandbias.build import intent
+from demandbias.circuits import rcd
 from demandbias.circuits.description import Block, DescriptionError, Device, Group
 from demandbias.kits import KitError, load
 from demandbias.layout import pair
@@ -387,3 +388,34 @@ def test_thick_oxide_is_one_region_over_the_ring(sg13g2, tmp_path, kind):
     assert (region("tap") - region("thick_oxide")).is_empty()
     gates = region("poly") & region("diff")
     assert region("p_implant").enclosing_check(gates, sg13g2.rule("implant.thick_enclosure")).is_empty()
+
+
+# The detector's pairs as built
+
+def test_detector_pairs_keep_their_centroids_as_built(kit, tmp_path):
+    comp = rcd.describe_comp(kit)
+    path = write_pair(kit, comp, tmp_path / "sice_rcdcomp.gds")
+    found = extract(path, kit)
+
+    # inner nets carry no label, the resistor's body reads as wire and the extraction may swap source and drain,
+    # so each finger is told by its gate and by the terminal that is not the pair's tail
+    def fingers(test):
+        return [box for (source, gate, drain), boxes in found if test(gate, {source, drain}) for box in boxes]
+
+    def outputs(gate_net):
+        return {net for (source, gate, drain), _ in found if gate == gate_net and "tail" in {source, drain}
+                for net in (source, drain)} - {"tail"}
+
+    first_stage, mirror = outputs("inp"), outputs("vss")
+    assert len(first_stage) == len(mirror) == 1 and first_stage != mirror
+    input_a = fingers(lambda gate, ends: gate == "inp" and ends == {"tail"} | first_stage)
+    input_b = fingers(lambda gate, ends: gate == "vss" and ends == {"tail"} | mirror)
+    load_a = fingers(lambda gate, ends: {gate} == mirror and ends == {"vss"} | mirror)
+    load_b = fingers(lambda gate, ends: {gate} == mirror and ends == {"vss"} | first_stage)
+
+    pair, load = comp.device("mp_in_a"), comp.device("mn_load_a")
+    assert len(input_a) == len(input_b) == pair.fingers
+    assert len(load_a) == len(load_b) == load.fingers
+    for first, second in ((input_a, input_b), (load_a, load_b)):
+        a, b = check_centroids(first, second)
+        assert a == b

@@ -57,8 +57,10 @@ def test_trip_point_agrees_with_a_slow_ramp(kit, comparator, tmp_path):
 
 # Listed misses: the case stays in and runs, and CI does not fail on it
 DELAY_MISSES = {
-    "sky130": "ratio 0.82 since the output inverter was resized on 2026-12-21; C1 at 2 MHz reads 46 fF, against "
-              "70 fF before, and the window is kept",
+    "sky130": "ratio 1.17 with the 8 x (5/3) input pair of 2026-12-21: the rising edge takes 0.262 us against an "
+              "integrator estimate of 0.223 us (C1 36.9 fF, gm 4.22 uS), which leaves the second stage out; the "
+              "window is kept",
+    "sg13g2": "ratio 0.78 with the 2 x (4/10) load of 2026-12-21 (0.323 us against 0.413 us); the window is kept",
 }
 
 

@@ -8,8 +8,8 @@ PORTS = ("vdd", "vss", "vlp", "vln", "sel_rcd", "en_rcd", "rcd_tail", "rcd_load"
 # Sizes in nm per kit; a pair or load count is the fingers of each side
 SIZES = {
     "sky130": {
-        "pair": {"width": 4000, "length": 4000, "fingers": 4},
-        "offset": {"width": 690, "length": 4100},
+        "pair": {"width": 5000, "length": 3000, "fingers": 8},
+        "offset": {"width": 690, "length": 3300},
         "load": {"width": 4000, "length": 8000, "fingers": 2},
         "swing": {"width": 4000, "length": 1000},
         "stage": {"width": 2000, "length": 500},
@@ -21,9 +21,9 @@ SIZES = {
         "pull": {"width": 420, "length": 4000},
     },
     "sg13g2": {
-        "pair": {"width": 2000, "length": 8000, "fingers": 4},
-        "offset": {"width": 500, "length": 4500},
-        "load": {"width": 4000, "length": 4000, "fingers": 2},
+        "pair": {"width": 4000, "length": 8000, "fingers": 4},
+        "offset": {"width": 500, "length": 4300},
+        "load": {"width": 4000, "length": 10000, "fingers": 2},
         "swing": {"width": 300, "length": 10000},
         "stage": {"width": 4000, "length": 1000},
         "clamp": {"stack": 0},
