@@ -32,7 +32,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - High
      - We budget the detector in current rather than voltage. The trip point is placed a few millivolts below ground and counts in the mean of the offset row. The sensed switch is sized to 10 to 30 Ohm at ff_cold to steepen the ramp. The falling edge of rcd_out acts on the bridge without passing through the clock, and the current left after an early trip freewheels.
      - The reverse_charge row at all three corners. A run outside CI with plus and minus 8 mV in series with the comparator input. A ramp form of the rcd_delay bench.
-     - The detector's trip point is designed 3 to 5 mV below ground by a resistor under one input device. The ramp form of the delay bench is the project's row rcd_ramp, met on both kits after extraction together with rcd_delay (design note of the reverse-current detector). On SKY130 the trip point that the ramp row needs leaves little room for the offset row. The system bench is not built yet. Open as spec:rcd_offset and spec:reverse_charge.
+     - The detector's trip point is designed 3 to 5 mV below ground by a resistor under one input device. The ramp form of the delay bench is the project's row rcd_ramp, met on both kits after extraction together with rcd_delay (design note of the reverse-current detector). The offset row is met on both kits after extraction, with about half a millivolt to spare at ss_hot. The ramp row still misses at three crossings (brief:crossings rows). The system bench is not built yet. Open as spec:reverse_charge.
    * - 4
      - A 1 MHz clock is too coarse for the hand-over from S1 and S2 to the bridge. Switching both on the same tick overlaps them and shorts C_OUT through C_PZ, which gives 2.1% reverse charge (6.5% with 40 ns of overlap). A full 1 us of dead time sends the inductor current through the body diodes, which cuts the efficiency to 39 to 43% and pulls vlp to -0.7 V. With 20 ns of dead time the figures are 0.004% and 79%.
      - High
@@ -128,7 +128,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - Medium
      - The earliest trip of the detector (the designed trip point plus the 3-sigma offset, divided by the resistance of the sensed switch) must leave less than (vmax - V_OUT) C_node / t_dead. That is about 0.6 mA on SKY130 and 0.35 mA on SG13G2.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress row.
-     - The detector's earliest trip after extraction is -9.20 mV on SKY130 and -10.16 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 15.3 and 29 Ohm of R_sense (design note of the reverse-current detector). The offset row is not met yet, and the power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
+     - The detector's earliest trip after extraction is -7.47 mV on SKY130 and -7.38 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.4 and 21.1 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
    * - 17
      - A flip ends with S1 and S2 opening while the bridge is off, after a whole number of microseconds of W. Current left in L_S drives the node up to the PMOS junction clamp. With C_PZ at 14 nF, W = 17 and W = 18 both give 6.14 V (112% of 5.5 V at ff_cold). On SG13G2 an error of 0.4 to 0.6 us gives 3.9 V (119%). The passives of Table I pass only because W = 18 ends 0.08 us before the current crosses zero.
      - High
@@ -140,7 +140,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - High
      - R_sense is sized for each kit from both sides. The earliest trip at ff_cold bounds it from below, and the late-trip budget and the efficiency row at ss_hot bound it from above. On SG13G2 it is at least 16 Ohm.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress and harvest_efficiency rows.
-     - The detector's earliest trip after extraction is -9.20 mV on SKY130 and -10.16 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 15.3 and 29 Ohm of R_sense (design note of the reverse-current detector). The offset row is not met yet, and the power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
+     - The detector's earliest trip after extraction is -7.47 mV on SKY130 and -7.38 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.4 and 21.1 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
    * - 19
      - With clk stopped through blanking, the comparator is held in reset for the first 100 us or so after a harvest, while the filter output sits on its clamp. The stress row then passes whether or not the clamp keeps the input gate within its rating. Without that protection the gate sees 2.78 V on a 1.95 V oxide (143%).
      - Medium

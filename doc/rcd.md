@@ -13,7 +13,9 @@ Two more parts keep both stages near their switching points, so that each edge s
 - mn_catch, a diode from d1 to the second stage's output (load), catches d1 about one threshold above load while mn_stage pulls load low. Without it d1 rises to the tail while the sensed node is below the trip point, and the next falling edge has to bring it back down across most of the supply.
 - On SKY130 a stack of two NMOS diodes, switched by en, holds load at 1.2 to 1.3 V while mn_stage is off. Left to rise to vdd, load takes the load branch's cascode out of saturation. When mn_stage then pulls load down, the cascode's inner nodes discharge through it and pull sice_bias's nb down by up to 0.2 V, and with it the tail current, which fell from 500 to 260 nA in the middle of an edge (see SKY130 sizing). On SG13G2 a stack of two 1/1 um diodes held load below the inverter's threshold at ff_cold, so rcd_out never fell, and the delay and ramp rows hold without a stack there, so the SG13G2 stack has no devices.
 
-r_offset, one high-value poly bar between the tail and mp_in_a's source, sets the designed trip point. Half the tail current through it lowers mp_in_a's gate drive by I R, so the comparator trips when the sensed node sits about I R below ground. At the kits' nominal sheet resistance that is 250 nA times 11.9 kOhm on SKY130 and 250 nA times 12.2 kOhm on SG13G2, both about -3 mV, and the second stage's threshold adds a systematic part. A resistor keeps the offset out of the matched pairs, which then stay exactly symmetric. After extraction the trip point lies between -3.25 and -5.25 mV on SKY130 and between -4.19 and -5.25 mV on SG13G2 over the three corners (see Results).
+r_offset, one high-value poly bar between the tail and mp_in_a's source, sets the designed trip point. Half the tail current through it lowers mp_in_a's gate drive by I R, so the comparator trips when the sensed node sits about I R below ground. At the kits' nominal sheet resistance that is 250 nA times 9.6 kOhm on SKY130 and 250 nA times 11.7 kOhm on SG13G2, about -2.4 and -2.9 mV, and the second stage's threshold adds a systematic part. A resistor keeps the offset out of the matched pairs, which then stay exactly symmetric. After extraction the trip point lies between -2.75 and -4.25 mV on SKY130 and between -3.34 and -4.76 mV on SG13G2 over the three corners (see Results).
+
+The bias reference sets its current with a resistor of the same kind, so I R is a fixed share of a PTAT voltage, and the trip point is about 1.5 times further below ground at ss_hot (85 C) than at ff_cold (-40 C) on SKY130, and 1.4 times on SG13G2. The ramp row binds at the cold corner, where the trip point is closest to ground, and the offset row at the hot one. That spread is what makes the two rows hard to meet together.
 
 With en_rcd low the burst branches carry no current. mn_off then holds d1 at ground and mp_off holds the second stage's output at vdd, so rcd_out rests low. The clamp stack's switch is off and mn_catch is reverse biased, so nothing draws static current. The tile's iq row holds with the detector in place (see Results).
 
@@ -47,9 +49,9 @@ Sizes are in um, and a count is the fingers of each side.
 
 | Device | SKY130 | SG13G2 |
 |---|---|---|
-| mp_in_a, mp_in_b | 4 x (4/4) | 4 x (2/8) |
-| mn_load_a, mn_load_b | 2 x (4/8) | 2 x (4/4) |
-| r_offset | 0.69 x 4.1, xhigh_po | 0.5 x 4.5, rhigh |
+| mp_in_a, mp_in_b | 8 x (5/3) | 4 x (4/8) |
+| mn_load_a, mn_load_b | 2 x (4/8) | 2 x (4/10) |
+| r_offset | 0.69 x 3.3, xhigh_po | 0.5 x 4.3, rhigh |
 | mn_stage | 2/0.5 | 4/1 |
 | mn_swing | 4/1 | 0.3/10 |
 | mn_catch | 1/0.5 | 1/1 |
@@ -58,9 +60,9 @@ Sizes are in um, and a count is the fingers of each side.
 | mn_iso_n, mn_iso_p | 4/0.5, nfet_g5v0d10v5 | 4/0.6, sg13_hv_nmos |
 | mn_pull | 0.42/4 | 0.3/4 |
 
-The SG13G2 sizes answer its small headroom. With the input at ground, the first SG13G2 sizing put the tail at only 0.33 V and the NMOS load's gate at 0.26 V, so mp_in_a had about 70 mV across it and sat at the edge of triode. The first stage's gain was then too low to hide the second stage's threshold, and the trip point moved from -4 to -22 mV when mn_stage changed length. A narrower, longer pair (W/L of 1 per side) lifts the tail to 0.37 to 0.40 V, and a wider load (W/L of 2 per side) lowers d2 to 0.16 to 0.19 V. mn_stage is sized to the load's current density at twice its current, so that d1 sits near d2 at the trip. Both matched pairs keep at least 16 um2 of gate per device for the offset row.
+The SG13G2 sizes answer its small headroom. With the input at ground, the first SG13G2 sizing put the tail at only 0.33 V and the NMOS load's gate at 0.26 V, so mp_in_a had about 70 mV across it and sat at the edge of triode. The first stage's gain was then too low to hide the second stage's threshold, and the trip point moved from -4 to -22 mV when mn_stage changed length. A narrower, longer pair lifted the tail to 0.37 to 0.40 V. The offset row later asked for more (see SG13G2 sizing for the offset row). With the present pair and load, the schematic's operating point at the trip puts 141 mV across mp_in_a against a saturation voltage of 91 mV at ff_cold, where the margin is smallest.
 
-mn_swing was first 0.3/1 um on SG13G2 as well. Run at the crossings, its leakage from tail into d1 at ff and 85 C moved the trip point to +45.5 mV at ff_hot_low and +8.6 mV at ff_rhigh, and rcd_delay read 1.05 us at ff_hot_low (`signoff sim signoff/sice_tile_sg13g2.toml rcd_delay rcd_ramp rcd_stress --corner CROSSINGS` on 2026-12-20, on the extracted netlist). At 0.3/10 um the schematic trips at +1.3 mV at ff_hot_low and -1.3 mV at ff_rhigh, and -4.2 to -5.3 mV at the specification's corners.
+mn_swing was first 0.3/1 um on SG13G2 as well. Run at the crossings, its leakage from tail into d1 at ff and 85 C moved the trip point to +45.5 mV at ff_hot_low and +8.6 mV at ff_rhigh, and rcd_delay read 1.05 us at ff_hot_low (`signoff sim signoff/sice_tile_sg13g2.toml rcd_delay rcd_ramp rcd_stress --corner CROSSINGS` on 2026-12-20, on the extracted netlist). At 0.3/10 um the schematic tripped at +1.3 mV at ff_hot_low and -1.3 mV at ff_rhigh with the sizes of that day.
 
 ### SKY130 sizing
 
@@ -78,63 +80,102 @@ The first SKY130 sizes (mn_stage 0.5/1, mn_swing 0.42/1, loads 2 x (1/8), no cat
 
 Attempt 2 left the rising edge slow in a way that neither stage explained. Probing the extracted tt run showed the tail current at 390 nA instead of 500 nA before the edge, falling to 258 nA during it, while the load branch's current rose to 3.5 uA and nb fell from 0.44 to 0.27 V. The load node had rested at vdd, which takes the load branch's cascode out of saturation, and the edge discharged its inner nodes into nb. The clamp stack of attempt 3 keeps load at 1.2 to 1.3 V and the tail at 498 nA, and cut the rising edge to 0.46 us. The falling edge then dominated, because d1 rests at the tail while the sensed node is below the trip point, and mn_catch (attempt 4) fixed that. The probes of attempts 4 and 7 edited the device lines of the extracted netlists directly, and attempt 7 was then built and run whole (Results).
 
-The ramp row and the offset row pull the trip point in opposite directions on SKY130. The lag at 7 mV/us is 0.60 to 0.74 us, so the trip point must sit at least 3.2 mV below ground at ff_cold, where it is least negative. Attempt 6 does this with r_offset at 4.1 um. The offset row, however, asks for the mean less 3 sigma to stay above -8 mV. Previews on the schematic with 40 samples (`signoff sim ... rcd_offset --schematic --samples 40`, with the rcd_offset bench before it joined the configurations) gave a sigma of 1.66 mV with loads of 2 x (1/8), 1.46 mV with 2 x (2/8) and 1.28 mV with 2 x (4/8), so the loads carry about half the variance. With 2 x (4/8) and a 2 um r_offset the three corners reached -6.46 mV at worst, but that trip point misses the ramp row. The next issue has to lower the sigma or the lag further.
+The ramp row and the offset row pull the trip point in opposite directions on SKY130. The lag at 7 mV/us is 0.60 to 0.74 us, so the trip point must sit at least 3.2 mV below ground at ff_cold, where it is least negative. Attempt 6 does this with r_offset at 4.1 um. The offset row, however, asks for the mean less 3 sigma to stay above -8 mV. Previews on the schematic with 40 samples (`signoff sim ... rcd_offset --schematic --samples 40`, with the rcd_offset bench before it joined the configurations) gave a sigma of 1.66 mV with loads of 2 x (1/8), 1.46 mV with 2 x (2/8) and 1.28 mV with 2 x (4/8), so the loads carry about half the variance. With 2 x (4/8) and a 2 um r_offset the three corners reached -6.46 mV at worst, but that trip point misses the ramp row.
+
+The offset row was then taken up again, first by size alone. The runs below were made on 2026-12-21 with `signoff sim signoff/sice_tile_sky130.toml rcd_offset --samples 40` and `signoff sim signoff/sice_tile_sky130.toml rcd_delay rcd_ramp rcd_stress iq` on the extracted netlists of working copies, after the quiet tracks of the next section had been added but before the other wiring changes. Attempts 9 to 11 ran on the schematic's offset only, because their ramp already missed.
+
+| Attempt | Change from attempt 7 | Offset mean less 3 sigma, tt, ss_hot, ff_cold | Sigma | late_7_us, ff_cold | rcd_delay |
+|---|---|---|---|---|---|
+| 8 | none, measured again | -8.11, -8.92, -7.16 mV | 1.34 to 1.37 mV | +0.083 us | 0.66 us |
+| 9 | pair 4 x (8/8), loads 2 x (1/20) | schematic sigma 0.81 mV at tt | | +0.34 us | 0.84 us |
+| 10 | pair 4 x (6/6), loads 2 x (1/20) | schematic sigma 0.93 mV at tt | | +0.28 us | 0.76 us |
+| 11 | pair 4 x (8/4), loads 4 x (4/8) | schematic sigma 0.90 mV at tt | | +0.141 us | 0.91 us |
+| 12 | pair 8 x (4/4) | -7.89, -8.74, -6.99 mV | 1.19 mV | +0.110 us | 0.82 us |
+| 13 | as 12, loads 2 x (1.2/12), r_offset 4.25 um | ss_hot -8.75 mV | 1.23 to 1.29 mV | +0.132 us | 0.78 us |
+| 14 | pair 8 x (5/3), r_offset 3.7 um | -7.77, -8.52, -6.97 mV | 1.19 mV | +0.136 us | 0.90 us |
+
+About 45 more variants of the buffer, catch, stage, swing, pair, load and resistor were screened at ff_cold and ss_hot without mismatch, and none changed the picture. Every size that lowered the sigma added capacitance at d1 or d2 and with it lag, which the ramp row then took back through a more negative trip point. The PTAT spread of the trip point turns this into a hard limit: lengthening r_offset moves the trip point 0.80 mV/um at ff_cold and 1.20 mV/um at ss_hot, so every millivolt that the ramp row asks for at ff_cold costs 1.5 mV at ss_hot. Edits of a copy of the extracted ff_cold netlist showed where the lag came from. Each femtofarad between d1 and load cost about 30 ns, each femtofarad from d1 to ground about 1 ns, and each on d2 about 0.1 ns. So the wiring, not the sizes, was the lever, and the changes of the next section took attempt 14 from +0.136 to +0.042 us at ff_cold. r_offset then went down to 3.3 um, which is attempt 15 and the present design (Results).
+
+
+### SG13G2 sizing for the offset row
+
+On SG13G2 the load carried almost all the variance. With the mismatch of one device group switched off at a time (schematic, tt, the row's 40 seeds), the sigma fell from 1.74 to 0.41 mV without the load's mismatch and only to 1.67 mV without the pair's. The load ran in weak inversion at a gm/I of about 28 while the pair ran at about 19, so the load's threshold spread reached the input multiplied by about 1.5. A larger load at the same W/L lowered the sigma but dropped d2 to 0.126 V at ss_hot, which skewed the mirror and moved the trip point to -6.8 mV there. A lower W/L at the kit's longest gate (10 um) does both jobs: it lifts d2 to 0.18 to 0.20 V, next to d1, and lowers the load's gm/I. The wider pair raises the pair's gm/I to about 22 and lowers the tail by about 30 mV, which cuts mn_swing's leakage into d1 at the fast, hot crossing.
+
+The runs were made on 2026-12-21 with `signoff sim signoff/sice_tile_sg13g2.toml rcd_offset --samples 40` and `signoff sim signoff/sice_tile_sg13g2.toml rcd_delay rcd_ramp` after `python -m demandbias.pex --kit sg13g2 sice_rcdcomp sice_rcd`, on working copies with the quiet tracks but before the other wiring changes.
+
+| Attempt | Change from the first offset run | Offset mean less 3 sigma, tt, ss_hot, ff_cold | Sigma | late_7_us, ff_cold | rcd_delay |
+|---|---|---|---|---|---|
+| 0 | none (offset from the first run, before the quiet tracks) | -9.55, -10.16, -9.21 mV | 1.62 to 1.67 mV | -0.052 us | 0.48 us |
+| 1 | loads 2 x (8/8) | -7.90, -9.20, -7.18 mV | 0.81 mV | -0.079 us | 0.64 us |
+| 2 | loads 2 x (4/10) | -6.81, -6.89, -6.78 mV | 0.94 to 1.04 mV | +0.089 us | 0.60 us |
+| 3 | as 2, r_offset 5.0 um | -7.30, -7.48, -7.13 mV | 0.94 to 1.02 mV | +0.032 us | 0.61 us |
+| 4 | as 2, pair 4 x (4/8) | -6.85, -7.57, -6.21 mV | 0.87 to 0.89 mV | +0.046 us | 0.63 us |
+| 5 | as 4, r_offset 4.3 um | -6.25, -6.87, -5.65 mV | 0.69 to 0.74 mV | +0.068 us | 0.63 us |
+
+Attempt 3 met every row at the specification's corners, but its trip point at ff_hot_low rose to +5.0 mV, which is why the pair was widened. Attempt 5 is the present design. The sigma of 40 samples depends on the order in which the devices draw their mismatch, so it moves when the layout changes: with the device lines of one extracted netlist put in four other orders, a scratch copy of the bench gave -6.70 to -7.56 mV at ss_hot, 200 samples of it gave a sigma of 0.754 mV, and the present layout reads 0.82 mV on the row's 40 (Results).
+
+## Wiring of the first stage
+
+After extraction the lag at 7 mV/us was twice the schematic's (0.58 against 0.27 us on SKY130). Most of it came from d1's wiring, and above all from its coupling to load, the second stage's output, which the second stage's gain multiplies. Removing the 7.6 fF between d1 and load from a copy of the extracted netlist cut the lag from 0.64 to 0.41 us, and removing all of d1's wiring cut it to 0.29 us. Four changes to the channel router and the comparator's description now keep that coupling small, on both kits and in every block that the router draws:
+
+- A block can name quiet nets (d1 and load here). Their tracks keep an empty track to either side, and so do their bridge columns.
+- A net with pins in both channels takes its bridge column in the gap between rows that adds the least track, and that gap widens to hold it, instead of every bridge sitting past the last row. d1, d2 and inp now bridge next to the pair.
+- mn_stage, mn_out and mp_out have their source and drain named the other way round, so that each one's output leaves the cluster downwards while its gate leaves upwards. The device is symmetric and the netlist is the same circuit.
+- mn_swing has its source and drain exchanged for the same reason, so that d1 has no pin in the lower channel outside the pair.
+
+Taken in that order on the SKY130 sizes of attempt 14, the changes moved late_7_us at ff_cold from +0.136 to +0.111, +0.080 and +0.042 us, and the coupling from d1 to load from 5.7 to 4.3, 3.5 and 1.8 fF (`signoff sim signoff/sice_tile_sky130.toml rcd_ramp rcd_delay` and `signoff extract signoff/sice_tile_sky130.toml sice_rcd` on working copies, 2026-12-21). `tests/test_rcd.py` checks the free tracks beside the quiet nets.
 
 ## Results
 
-The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make signoff` on 2026-12-21 on the tree of commit 2974f2e, which ran both configurations side by side on seven cores in 5 min 31 s. SG13G2 ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. SKY130 ended SIGNOFF FAIL only because the pending list of that tree still held its rcd_delay row, which the same commit removes. Both kits met iq, bias_mismatch, startup and the three detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
+The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make signoff` on 2026-12-21 on the tree of commit 25e836c, which built both kits, extracted the SG13G2 cells and ran both configurations side by side on eight cores in 8 min 30 s. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. Both kits met iq, bias_mismatch, startup and the four detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
 
 | Row | Limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| rcd_delay, slower edge | at most 1 us | 0.63 us | 0.78 us | 0.55 us | 0.51 us | 0.55 us | 0.47 us |
-| Falling and rising edge | | 0.58, 0.63 us | 0.62, 0.78 us | 0.55, 0.51 us | 0.31, 0.51 us | 0.31, 0.55 us | 0.29, 0.47 us |
-| Trip point (DC) | | -4.25 mV | -5.25 mV | -3.25 mV | -4.73 mV | -5.25 mV | -4.19 mV |
-| rcd_ramp, late_7_us (own row) | at most 0.15 us | +0.032 us | -0.077 us | +0.134 us | -0.098 us | -0.230 us | -0.009 us |
-| Lag at 2 and 7 mV/us | | 1.00, 0.64 us | 1.09, 0.67 us | 0.90, 0.60 us | 0.90, 0.58 us | 0.78, 0.52 us | 0.92, 0.59 us |
-| rcd_stress (own row) | at most 100% | 71.8% | 67.2% | 76.6% | 67.5% | 66.6% | 67.2% |
+| rcd_offset, mean less and plus 3 sigma | within 8 mV | -6.80, +0.12 mV | -7.47, -0.60 mV | -6.03, +0.79 mV | -6.67, -1.75 mV | -7.38, -2.47 mV | -6.01, -1.03 mV |
+| Mean and sigma of the offset | | -3.34, 1.15 mV | -4.03, 1.14 mV | -2.62, 1.14 mV | -4.21, 0.82 mV | -4.93, 0.82 mV | -3.52, 0.83 mV |
+| rcd_delay, slower edge | at most 1 us | 0.56 us | 0.71 us | 0.53 us | 0.51 us | 0.58 us | 0.44 us |
+| Falling and rising edge | | 0.56, 0.56 us | 0.58, 0.71 us | 0.53, 0.45 us | 0.34, 0.51 us | 0.34, 0.58 us | 0.31, 0.44 us |
+| Trip point (DC, no mismatch) | | -3.75 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
+| rcd_ramp, late_7_us (own row) | at most 0.15 us | -0.003 us | -0.095 us | +0.087 us | -0.102 us | -0.229 us | +0.004 us |
+| Lag at 2 and 7 mV/us | | 0.87, 0.53 us | 0.77, 0.51 us | 0.72, 0.48 us | 0.77, 0.50 us | 0.65, 0.45 us | 0.70, 0.48 us |
+| rcd_stress (own row) | at most 100% | 71.6% | 66.8% | 76.4% | 67.0% | 65.9% | 66.7% |
 | iq (tile) | at most 500 nA | 200.0 nA | 204.9 nA | 188.5 nA | 213.8 nA | 223.5 nA | 216.9 nA |
 
-The SKY130 ramp row holds at ff_cold with 16 ns to spare, because the trip point is least negative there. The SKY130 bias extraction went from resistance and capacitance to capacitance only in the same commit. On the earlier layout, `signoff sim` of bias and iq at the three corners gave the same iq to the picoampere both ways and a worst bias_mismatch of -3.890% against -3.871%, so the bias rows do not depend on the wiring's resistance at these currents.
-
-The input pair's and the load pair's gate-area centroids coincide exactly on both kits, read back from sice_rcdcomp as built at commit 2974f2e by a scratch script that reuses the extraction and centroid functions of `tests/test_pairs.py` (2026-12-21). A threshold gradient of 1 mV per 100 um therefore adds no offset at the pair's centroid. The pair's two rows lie 5.77 um apart on SKY130 and 10.18 um on SG13G2, so the same gradient would give 0.06 and 0.10 mV between rows, which the quad cancels.
+The offset row binds at ss_hot on both kits, with 0.54 mV to spare on SKY130 and 0.62 mV on SG13G2. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
 
 ### Offset over mismatch
 
-The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep with the other input at ground, and prints the trip point with the designed offset included. Its 40 fixed-seed samples ran on the extracted netlists of commit 2974f2e with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --samples 40` on 2026-12-21 (the bench was added to a working copy of the configurations). Neither kit meets the row yet.
+The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep with the other input at ground, and prints the trip point with the designed offset included. The row holds the mean plus and minus 3 sigma of 40 fixed-seed samples to 8 mV at each corner, and both kits now meet it (Results). Each SKY130 run takes about 4 CPU seconds, so both kits' 240 runs are in CI.
 
-| Corner | SKY130 mean | sigma | mean less and plus 3 sigma | SG13G2 mean | sigma | mean less and plus 3 sigma |
-|---|---|---|---|---|---|---|
-| tt | -4.22 mV | 1.36 mV | -8.28, -0.15 mV | -4.64 mV | 1.64 mV | -9.55, +0.27 mV |
-| ss_hot | -5.03 mV | 1.39 mV | -9.20, -0.86 mV | -5.27 mV | 1.63 mV | -10.16, -0.37 mV |
-| ff_cold | -3.54 mV | 1.48 mV | -7.97, +0.90 mV | -4.17 mV | 1.68 mV | -9.21, +0.87 mV |
+Three things in the bench keep a run honest:
 
-The SG13G2 bench is in its configuration, so CI prints these figures against the listed row. On SKY130 every point of the sweep needs gmin stepping (see Open points), and the 40 runs at tt took 42 CPU minutes, so its 120 runs take about two CPU hours and are not in CI yet. They ran outside CI with the same command. SKY130 meets the row at ff_cold only, and by 0.03 mV. The mean is set by the ramp row, which needs the trip point at least 3 mV below ground at the corner where it is least negative, so the sigma must come down to about 1.2 mV on SKY130 and 1.0 mV on SG13G2. On SKY130 the previews above show the loads carrying about half the variance.
-
-The offset row's crossings on SG13G2 ran once outside CI on the same extracted netlists, with `signoff sim signoff/sice_tile_sg13g2.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` on 2026-12-21. They give mean less and plus 3 sigma of -9.06 and -0.17 mV at ss_cold, -3.86 and +7.92 mV at ff_hot_low, -6.30 and +3.91 mV at ff_rhigh, and -11.18 and -1.05 mV at ss_rlow, with sigmas of 1.48 to 1.96 mV. The mean moves from -6.1 to +2.0 mV over the crossings, which is the same drift of the systematic trip point that the ramp row shows there.
+- signoff's start-up file sets `ngbehavior=hsa` on SKY130. Under it ngspice solves every point of a DC sweep afresh, which here needed gmin stepping at every point and took 33 to 48 CPU seconds a run. The bench unsets the setting after the netlist has been read and sources `benches/settings.sp`, so that ngspice takes the change up, and then returns to its own circuit (`setcirc 2`). The mismatch draws are made while the netlist is read, so they stay those of the hs reading. Within one reading both ways give the same trip point, to the sweep's step, on the sample that we compared, and continuation from point to point cut the run to about 3 s. The behaviour is undocumented, so `tests/test_rcd_offset_bench.py` checks that the sweep still needs no more than five gmin steppings and that, without the remedy, ngspice still starts nearly every point cold. The same three lines sit in rcd_delay and rcd_ramp.
+- The kit's xhigh_po model lowers its resistance with the voltage across it and turns negative past a few tens of volts. In one SKY130 sample at ff_cold a Newton step from one sweep point to the next settled on a root with r_offset's inner node at -9.7 kV, where the comparator no longer follows its input, and the bench printed -17.6 mV. `.option itl2=20` sends such a point back to a cold start, which found the real solution (-3.9 mV) in that sample.
+- The measure looks for the fall only between -17 and +5 mV. A fall at the sweep's ends means that a point settled off the circuit's own solution, and the run then fails instead of printing that point.
 
 ### Trip-point budget
 
-`python -m demandbias.budget` turns each corner's mean, 3-sigma spread and 7 mV/us lag into the current left in L_S for a given R_sense, and into the range of R_sense that meets both bounds at every corner given. The earliest trip (mean less 3 sigma) leaves -V / R_sense of forward current, which must stay under (vmax - V_OUT) C_node / t_dead with 10 pF and 50 ns. The latest trip (mean plus 3 sigma) leaves that current less V_OUT / L_S times the lag and 0.1 us of logic and driver delay, and a reverse current must stay under V_OUT / L_S times 1.4 us, which gives 1% of reverse charge. The inputs are in `doc/rcd_trip_points.csv`. We take the lowest vddh for vmax and the V_OUT that gives the architecture's bounds (4.5 and 1.5 V on SKY130, 2.7 and 0.95 V on SG13G2), so that the end bound is 0.60 and 0.35 mA.
+`python -m demandbias.budget` turns each corner's mean, 3-sigma spread and 7 mV/us lag into the current left in L_S for a given R_sense, and into the range of R_sense that meets both bounds at every corner given. The earliest trip (mean less 3 sigma) leaves -V / R_sense of forward current, which must stay under (vmax - V_OUT) C_node / t_dead with 10 pF and 50 ns. The latest trip (mean plus 3 sigma) leaves that current less V_OUT / L_S times the lag and 0.1 us of logic and driver delay, and a reverse current must stay under V_OUT / L_S times 1.4 us, which gives 1% of reverse charge. The inputs are in `doc/rcd_trip_points.csv`, copied from the run of Results. We take the lowest vddh for vmax and the V_OUT that gives the architecture's bounds (4.5 and 1.5 V on SKY130, 2.7 and 0.95 V on SG13G2), so that the end bound is 0.60 and 0.35 mA.
 
 | Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
 |---|---|---|---|---|---|
-| SKY130 | tt, ss_hot, ff_cold | -9.20 mV at ss_hot | 15.3 Ohm | +0.92 mA, -0.44 mA at 10 Ohm (ss_hot) | +0.46 mA, -0.48 mA at 20 Ohm (ss_hot) |
-| SG13G2 | tt, ss_hot, ff_cold | -10.16 mV at ss_hot | 29.0 Ohm | +0.64 mA, -0.24 mA at 16 Ohm (ss_hot) | +0.34 mA, -0.26 mA at 30 Ohm (ss_hot) |
+| SKY130 | tt, ss_hot, ff_cold | -7.47 mV at ss_hot | 12.4 Ohm | +0.75 mA, -0.36 mA at 10 Ohm (ss_hot) | +0.37 mA, -0.39 mA at 20 Ohm (ss_hot) |
+| SG13G2 | tt, ss_hot, ff_cold | -7.38 mV at ss_hot | 21.1 Ohm | +0.46 mA, -0.08 mA at 16 Ohm (ss_hot) | +0.25 mA, -0.16 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 15.3 Ohm on SKY130 and 29 Ohm on SG13G2, both at ss_hot. Case 18 of the design review asked for at least 16 Ohm on SG13G2, with an 8 mV spread. Both figures fall as the offset row is met.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.4 Ohm on SKY130 and 21.1 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.47 mV over 0.60 mA is 12.4 Ohm and 7.38 mV over 0.35 mA is 21.1 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
 
 ### Crossings
 
-The crossings were run once outside CI on the extracted netlists of commit 2974f2e, with `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
+The crossings were run once outside CI on the extracted netlists of the tree of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
 
-| Corner | SKY130 trip | rcd_delay | late_7_us | rcd_stress | SG13G2 trip | rcd_delay | late_7_us | rcd_stress |
-|---|---|---|---|---|---|---|---|---|
-| ss_cold | -3.25 mV | 0.92 us | +0.269 us (missed) | 78.1% | -4.75 mV | 0.77 us | -0.033 us | 71.8% |
-| ff_hot_low | -4.75 mV | 0.50 us | -0.174 us | 66.0% | +2.18 mV | 0.42 us | +0.722 us (missed) | 62.8% |
-| ff_rhigh | -4.25 mV | 0.66 us | +0.102 us | 70.2% | -1.23 mV | 0.60 us | +0.527 us (missed) | 63.4% |
-| ss_rlow | -4.25 mV | 0.62 us | -0.032 us | 73.5% | -6.24 mV | 0.44 us | -0.407 us | 71.8% |
+| Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | -6.04, +0.89 mV | -2.75 mV | 0.77 us | +0.202 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | -0.029 us | 71.4% |
+| ff_hot_low | -7.38, -0.52 mV | -4.25 mV | 0.44 us | -0.186 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | +0.447 us (missed) | 61.8% |
+| ff_rhigh | -6.82, +0.20 mV | -3.75 mV | 0.63 us | +0.047 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | +0.272 us (missed) | 63.0% |
+| ss_rlow | -6.81, +0.10 mV | -3.75 mV | 0.54 us | -0.052 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | -0.295 us | 71.1% |
 
-rcd_delay and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point is least negative: at ss_cold on SKY130, and at the two fast crossings on SG13G2, where the trip point rises to -1.2 and +2.2 mV. The first stage's gain and the second stage's threshold both move with the process, and either moves the systematic part of the trip point. These misses are listed under the crossings rows of signoff/pending, and they belong with the offset work of the next issue, since both ask for a trip point that moves less over corners. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
+The offset row, rcd_delay and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.54 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
 
 ### The ramp row
 
@@ -145,15 +186,17 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 `tests/test_rcd_hand.py` runs two checks on the comparator's schematic at tt with seed 5, fed 500 nA into tail and into load.
 
 - The trip point from the DC sweep agrees with a slow transient ramp (0.1 mV/us) within 0.7 mV, and it must lie between -8 and -1 mV. A swapped sense or a doubled trip point falls outside.
-- The rising delay at 10 mV overdrive is compared with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. gm Vod is the least current that charges d1 on that swing, so the estimate is an upper bound, and the test holds the simulated delay to 0.35 to 0.75 of it. That window is narrower than a factor of 2 about the figures it was set on, so a doubled or halved C1 or gm falls outside it. With the sizes of commit 2974f2e, a scratch run of the same decks on 2026-12-21 gave 0.42 us by hand against 0.20 us simulated on SG13G2 (gm 4.3 uS, C1 111 fF, ratio 0.47). SKY130 gave 0.23 us against 0.19 us (gm 4.1 uS, C1 46 fF, ratio 0.82), outside the window, so the SKY130 case is a listed miss in the test (xfail, not strict). Before the output inverter was resized, C1 read 70 fF and the ratio 0.51.
+- The rising delay at 10 mV overdrive is compared with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. gm Vod is the least current that charges d1 on that swing, so the estimate bounds the first stage's part of the delay, and the test holds the simulated delay to 0.35 to 0.75 of it. That window is narrower than a factor of 2 about the figures it was set on, so a doubled or halved C1 or gm falls outside it. With the present sizes both kits fall outside it, and both cases are listed misses in the test (xfail, not strict). On SKY130 the simulated edge takes 0.262 us against an estimate of 0.223 us (gm 4.22 uS, C1 36.9 fF, ratio 1.17), so the estimate, which leaves the second stage out, is no longer an upper bound there. On SG13G2 it takes 0.323 us against 0.413 us (ratio 0.78). These figures come from the test's own assertion messages on 2026-12-21.
 
-`tests/test_rcd_offset_bench.py` runs the rcd_offset bench itself on the schematics of sice_bias and sice_rcd at tt with mismatch and seed 7, and compares its trip point with a transient ramp of the same deck at 0.1 mV/us. A scratch run of the same decks on 2026-12-21 gave -4.375 mV by the sweep and -4.151 mV by the ramp on SKY130, and -5.887 and -5.830 mV on SG13G2. The test holds them within 0.8 mV and rejects a swapped sense or a doubled trip point, and a sweep that misses the trip point must fail. It runs on the schematics, not on the extracted netlists that the row uses.
+`tests/test_rcd_offset_bench.py` runs the rcd_offset bench itself on the extracted sice_bias and sice_rcd (Magic's netlist from `signoff extract` on SKY130, klayout-pex's on SG13G2) at tt with mismatch and seed 7, under the same start-up settings as signoff, and compares its trip point with a transient ramp of the same deck at 0.1 mV/us. A scratch run of the same decks on 2026-12-21 gave -3.375 mV by the sweep and -3.088 mV by the ramp on SKY130, and -4.623 and -4.461 mV on SG13G2. The test holds them within 0.8 mV and rejects a swapped sense or a doubled trip point. It also checks that the sweep needs at most five gmin steppings (three on SKY130 and none on SG13G2 in that run), that SKY130 without the remedy still starts nearly every point cold, and that a sweep that misses the trip point fails.
+
+`tests/test_pairs.py` draws sice_rcdcomp as built, reads its fingers back through KLayout's own extraction, and checks that the input pair's and the load pair's gate-area centroids coincide exactly on both kits. A threshold gradient of 1 mV per 100 um therefore adds no offset at the centroids.
 
 ## Open points
 
-- rcd_offset misses on both kits (see Offset over mismatch), and the SKY130 bench runs outside CI.
-- On the extracted netlists the DC sweeps still need gmin stepping at many points. On SKY130 it comes from mn_catch and the clamp stack together (either alone converges on the schematic) and from the extracted comparator itself. It costs about a second a point now that the bias is extracted as capacitance only, which the offset row's 120 sweeps a kit must still be sized against.
-- The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings).
+- The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings). The trip point's PTAT spread is the cause on SKY130.
+- The offset row's margin at ss_hot is about half a millivolt on both kits, and the sigma of 40 samples moves by about 10% with the order in which the devices draw their mismatch, so a layout change can move the row by that much.
+- Both delay hand checks are listed misses (see Hand checks).
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end apart from the crossings above.
 
 ## CI time
