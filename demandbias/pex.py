@@ -30,8 +30,7 @@ def kpex_executable():
     path = Path(configured) if configured else ROOT / ".venv-kpex" / "bin" / "kpex"
     if not path.is_file() or not os.access(path, os.X_OK):
         where = f"KPEX_EXE is {configured}" if configured else f"KPEX_EXE is not set and {path} does not exist"
-        raise PexError(f"klayout-pex is missing: {where} (install it with python3.12 -m venv .venv-kpex "
-                       f"&& .venv-kpex/bin/pip install klayout-pex)")
+        raise PexError(f"klayout-pex is missing: {where} (make installs it in .venv-kpex)")
     return path
 
 

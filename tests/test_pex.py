@@ -218,7 +218,8 @@ def test_missing_klayout_pex(stand_in, capsys, monkeypatch, tmp_path):
     assert status == 1 and output.err.startswith("error: stack: klayout-pex is missing: KPEX_EXE is")
     monkeypatch.delenv("KPEX_EXE")
     monkeypatch.setattr(pex, "ROOT", tmp_path)
-    assert ".venv-kpex/bin/kpex does not exist" in run(stand_in, capsys)[1].err
+    error = run(stand_in, capsys)[1].err
+    assert ".venv-kpex/bin/kpex does not exist" in error and "make installs it in .venv-kpex" in error
 
 
 @pytest.mark.parametrize("view", ["gds/stack.gds", "netlist/stack.spice"])

@@ -11,26 +11,27 @@ make
 make test
 ```
 
-`make` builds the tile's layouts and netlists from source on both kits, and extracts each SG13G2 cell with klayout-pex. `make test` runs every test with pytest, then the SG13G2 kit's own KLayout LVS deck on each SG13G2 cell, and then `signoff run` on both configurations side by side.
+`make` builds the tile's layouts and netlists from source on both kits, and extracts each SG13G2 cell with klayout-pex. `make test` runs every test with pytest, then the SG13G2 kit's own KLayout LVS deck on each SG13G2 cell, and then `signoff run` on both configurations side by side. On two cores, as measured by CI on a clean clone, `make` takes about MAKE_MINUTES minutes and `make test` about TEST_MINUTES minutes.
 
-PDK_ROOT must name the folder that holds both kits, sky130A and ihp-sg13g2. PYTHON_EXE must name a Python that has the klayout module, which runs the SG13G2 KLayout LVS deck.
+Before any work, make checks the machine for the tools listed below, PDK_ROOT and PYTHON_EXE. Whatever is missing is named in one line, such as `missing: ngspice, Python 3.12 for klayout-pex`, and make stops there. PDK_ROOT must name the folder that holds both kits, sky130A and ihp-sg13g2. PYTHON_EXE must name a Python that has the klayout module, which runs the SG13G2 KLayout LVS deck.
 
-The Python packages are declared in pyproject.toml and install with `pip install -e '.[test]'`. klayout-pex installs only on Python 3.12, so it lives in an environment of its own, `.venv-kpex`, which `.ci/run` makes from the machine's Python 3.12. The extraction finds it there, or through KPEX_EXE. The layout code draws with klayout.db (the PyPI package klayout). The test extra adds pytest, gdstk and scipy: the tests read the GDS back with gdstk and take physical constants from scipy. To use a virtual environment, pass its interpreter to make, as CI does:
+The first `make` then makes two Python environments in the clone. The project's own is `.venv`, made from python3 with `pip install -e '.[test]'` on the packages that pyproject.toml declares. klayout-pex installs only on Python 3.12, so it gets an environment of its own, `.venv-kpex`, made from the machine's Python 3.12. A later `make` installs nothing, unless pyproject.toml or the pinned klayout-pex version has changed. make puts `.venv/bin` first on PATH and passes PYTHON and KPEX_EXE on to everything it runs. signoff's post scripts, which call `python3`, and its fault builds, which call `make`, thus run in the same environments.
+
+To use other environments, give PYTHON, an interpreter that has the project installed, or KPEX_EXE, a klayout-pex executable, on the command line or in the environment. make then leaves the environment that it replaces alone:
 
 ```
-python3 -m venv .venv
-.venv/bin/pip install -e '.[test]'
-make PYTHON=.venv/bin/python
-make test PYTHON=.venv/bin/python
+make PYTHON=/path/to/python KPEX_EXE=/path/to/kpex
 ```
+
+The layout code draws with klayout.db (the PyPI package klayout). The test extra adds pytest, gdstk and scipy. The tests read the GDS back with gdstk and take physical constants from scipy.
 
 ## Tools
 
-The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30, Python 3.12 for klayout-pex, and the sign-off command `signoff`. The project needs them and does not ship them.
+The machine must have ngspice 45, Magic 8.3, netgen, KLayout 0.30, Python 3.12 for klayout-pex, the sign-off command `signoff`, and patch and rsync. The project needs them and does not ship them.
 
 `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` are the project's sign-off of the tile on each kit. On SKY130 signoff extracts the layout with Magic. On SG13G2 it signs off on the netlist that klayout-pex wrote. Each configuration also holds the project's own crossing corners (slow and cold, fast and hot at low supply, and the passives against the transistors), which only the project's own rows use. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending, the list of open items, so the run passes CI but is not a sign-off.
 
-CI runs `.ci/run`. It checks that the tools are on PATH, installs the Python environment in .venv and klayout-pex in .venv-kpex, builds, and runs `make test`, whose status is the result of the run. At the end it prints signoff/pending and the wall time of each step.
+CI runs `.ci/run`. It installs make, patch and rsync from Debian where they are missing, checks the machine with `make tools`, and then runs `make` and `make test` on the clean clone, as above. The status of `make test` is the result of the run. At the end it prints signoff/pending and the wall time of each step.
 
 ## Repository
 
