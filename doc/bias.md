@@ -56,7 +56,7 @@ The figure of a sample is the signed error of the branch farthest from its nomin
 
 The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The mean is the systematic part. On SKY130 every output sits 0.2 to 0.6% below its share, and on SG13G2 0.1 to 0.3% above it. Both kits leave at least 2.1% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
 
-The channel router's change of 2026-12-21 (bridge columns in the gaps between rows, in the detector's design note) redrew sice_bias with wider gaps and left its devices as they were. `make signoff` on the tree of commit 25e836c gives mean less and plus 3 sigma of -3.21/+3.48% at tt, -2.76/+3.04% at ss_hot and -4.04/+4.39% at ff_cold on SKY130, so the smallest margin there is now 1.61% at ff_cold. The SG13G2 figures did not move. We have not traced why the SKY130 spread grew. The detector's SG13G2 netlist showed the same kind of move when only the order of its device lines changed, so a new pairing of mismatch draws with devices is the likely cause.
+The channel router's change of 2026-12-21 (bridge columns in the gaps between rows, in the detector's design note) redrew sice_bias with wider gaps and left its devices as they were. `make signoff` on the tree of commit d7d8b9d gives mean less and plus 3 sigma of -3.21/+3.48% at tt, -2.76/+3.04% at ss_hot and -4.04/+4.39% at ff_cold on SKY130, so the smallest margin there is now 1.61% at ff_cold. The SG13G2 figures did not move. We have not traced why the SKY130 spread grew. The detector's SG13G2 netlist showed the same kind of move when only the order of its device lines changed, so a new pairing of mismatch draws with devices is the likely cause.
 
 **startup** (the project's own row, at most 1000 us)
 

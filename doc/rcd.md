@@ -127,12 +127,12 @@ Taken in that order on the SKY130 sizes of attempt 14, the changes moved late_7_
 
 ## Results
 
-The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make signoff` on 2026-12-21 on the tree of commit 25e836c, which built both kits, extracted the SG13G2 cells and ran both configurations side by side on eight cores in 8 min 30 s. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. Both kits met iq, bias_mismatch, startup and the four detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
+The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make all` and `make signoff` on 2026-12-21 on the tree of commit d7d8b9d, which built both kits, extracted the SG13G2 cells and ran both configurations side by side on six cores in 8 min 59 s. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. Both kits met iq, bias_mismatch, startup and the four detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
 
 | Row | Limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| rcd_offset, mean less and plus 3 sigma | within 8 mV | -6.80, +0.12 mV | -7.47, -0.60 mV | -6.03, +0.79 mV | -6.67, -1.75 mV | -7.38, -2.47 mV | -6.01, -1.03 mV |
-| Mean and sigma of the offset | | -3.34, 1.15 mV | -4.03, 1.14 mV | -2.62, 1.14 mV | -4.21, 0.82 mV | -4.93, 0.82 mV | -3.52, 0.83 mV |
+| rcd_offset, mean less and plus 3 sigma | within 8 mV | -6.80, +0.12 mV | -7.47, -0.60 mV | -6.03, +0.79 mV | -6.62, -1.77 mV | -7.35, -2.45 mV | -5.99, -1.07 mV |
+| Mean and sigma of the offset | | -3.34, 1.15 mV | -4.03, 1.14 mV | -2.62, 1.14 mV | -4.20, 0.81 mV | -4.90, 0.82 mV | -3.53, 0.82 mV |
 | rcd_delay, slower edge | at most 1 us | 0.56 us | 0.71 us | 0.53 us | 0.51 us | 0.58 us | 0.44 us |
 | Falling and rising edge | | 0.56, 0.56 us | 0.58, 0.71 us | 0.53, 0.45 us | 0.34, 0.51 us | 0.34, 0.58 us | 0.31, 0.44 us |
 | Trip point (DC, no mismatch) | | -3.75 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
@@ -141,7 +141,7 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 | rcd_stress (own row) | at most 100% | 71.6% | 66.8% | 76.4% | 67.0% | 65.9% | 66.7% |
 | iq (tile) | at most 500 nA | 200.0 nA | 204.9 nA | 188.5 nA | 213.8 nA | 223.5 nA | 216.9 nA |
 
-The offset row binds at ss_hot on both kits, with 0.54 mV to spare on SKY130 and 0.62 mV on SG13G2. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
+The offset row binds at ss_hot on both kits, with 0.54 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
 
 ### Offset over mismatch
 
@@ -160,13 +160,13 @@ Three things in the bench keep a run honest:
 | Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
 |---|---|---|---|---|---|
 | SKY130 | tt, ss_hot, ff_cold | -7.47 mV at ss_hot | 12.4 Ohm | +0.75 mA, -0.36 mA at 10 Ohm (ss_hot) | +0.37 mA, -0.39 mA at 20 Ohm (ss_hot) |
-| SG13G2 | tt, ss_hot, ff_cold | -7.38 mV at ss_hot | 21.1 Ohm | +0.46 mA, -0.08 mA at 16 Ohm (ss_hot) | +0.25 mA, -0.16 mA at 30 Ohm (ss_hot) |
+| SG13G2 | tt, ss_hot, ff_cold | -7.35 mV at ss_hot | 21.0 Ohm | +0.46 mA, -0.09 mA at 16 Ohm (ss_hot) | +0.25 mA, -0.16 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.4 Ohm on SKY130 and 21.1 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.47 mV over 0.60 mA is 12.4 Ohm and 7.38 mV over 0.35 mA is 21.1 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.4 Ohm on SKY130 and 21.0 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.47 mV over 0.60 mA is 12.4 Ohm and 7.35 mV over 0.35 mA is 21.0 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
 
 ### Crossings
 
-The crossings were run once outside CI on the extracted netlists of the tree of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
+The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
 
 | Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress |
 |---|---|---|---|---|---|---|---|---|---|---|
