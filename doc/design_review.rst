@@ -68,7 +68,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - High
      - The budget was recut to about 115 CPU minutes. Each mismatch bench is one DC sweep or one bisection per run, the short form of the system bench stays under 2 minutes a corner, both configurations run side by side, each fault copy rebuilds only its own kit, and CI prints the wall time of every step.
      - A timed run of .ci/run on 2 cores, with the seconds of each check taken from report.json.
-     - .ci/run prints the wall time of each step. A run of the project as it stands, with the bias block and its fault on both kits, the detector with its delay, ramp and stress rows on both kits and its offset row on SG13G2, held to two cores, took 25 min 3 s with the SG13G2 offset row (design note of the reverse-current detector, section CI time). The two-core timing of the full plan can only be taken once the later parts exist.
+     - .ci/run prints the wall time of each step. A run of the project as it stands, with the bias block and its fault on both kits, the detector with its offset, delay, ramp and stress rows on both kits, held to two cores, took 22 min 32 s (design note of the reverse-current detector, section CI time). The two-core timing of the full plan can only be taken once the later parts exist.
    * - 10
      - The system bench did not fit its budget. Stand-ins of 316 to 556 extracted devices ran at 17 to 35 s per ms of circuit time with the 80 kHz clock. One SICE period then takes 9 to 17 minutes a corner, and settling V_OUT takes hours.
      - High

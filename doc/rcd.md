@@ -201,15 +201,14 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 
 ## CI time
 
-A whole `.ci/run` of both kits on a clean clone of commit b0d2904, with an empty HOME and held to two cores with `taskset -c 0,1`, took 25 min 3 s on 2026-12-21. The steps took 30 s for the Python environment, 51 s to install klayout-pex, 250 s to build both kits and extract the four SG13G2 cells, and 1172 s for `make test`, of which pytest took 396 s. Both configurations run side by side in `make test`, so the figures below are wall times that share the two cores. The run of commit bd2a9c4 the same day, before the SG13G2 offset bench and its test, took 21 min 13 s, with pytest at 236 s and SG13G2's spec step at 376 s.
+A whole `.ci/run` of both kits on a clean clone of commit d7d8b9d, with an empty HOME and held to two cores with `taskset -c 0,1`, took 22 min 32 s on 2026-12-21. Its build step (`make`, which now also makes both Python environments) took 217 s, and `make test` took 1135 s, of which pytest took 366 s. Both configurations run side by side in `make test`, so the figures below are wall times that share the two cores. The run of commit b0d2904, before this issue's work, took 25 min 3 s, with SKY130's offset bench outside CI.
 
 | Check | SKY130 | SG13G2 |
 |---|---|---|
-| drc | 37 s | 52 s |
-| lvs | 10 s | 42 s |
-| pex | 42 s | 42 s |
-| spec | 476 s | 504 s |
-| faults (mirror_double) | 110 s | 233 s |
+| drc | 33 s | 47 s |
+| lvs | 9 s | 13 s |
+| pex | 44 s | 13 s |
+| spec | 654 s | 490 s |
+| faults (mirror_double) | 84 s | 230 s |
 
-Against the plan's budget table, the build and pytest together took about 11 minutes of wall time, against 13 CPU minutes in their lines. Their CPU time was not measured. SKY130's spec step, with the detector's nine runs now in it, took 8 minutes while sharing the cores, against 55 CPU minutes that must also hold the offset rows, the dynamic comparator and the system bench. SG13G2's spec step grew by 128 s with the 120 offset runs. SKY130's faults step fell from 243 s (commit 2595f99) to 110 s, because sice_bias is now extracted as capacitance only. No step has outgrown its line yet. The step that will is SKY130's offset row, whose 120 runs took about two CPU hours outside CI (see Offset over mismatch), so the gmin stepping on SKY130 must be solved before that row goes into CI.
-
+SKY130's spec step grew from 476 to 654 s while taking in its 120 offset runs, which the remedy of Offset over mismatch brought from about two CPU hours to about 4 CPU seconds a run. Against the plan's budget table, the SKY130 spec line holds 55 CPU minutes for 360 mismatch runs and the system bench, and the 120 offset runs now take about 8 of them. pytest took 366 s against 396 s in the earlier run, although the offset bench's test now extracts and runs on the extracted netlists. No step has outgrown its line.
