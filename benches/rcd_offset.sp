@@ -16,7 +16,7 @@ Vln vln 0 0
 
 * The kit's high-value poly model lowers its resistance with the voltage across it and turns negative past some
 * tens of volts, so a Newton step that wanders can settle on a root with r_offset's node at kilovolts. A short
-* iteration limit per sweep point sends such a point back to a cold start instead.
+* iteration limit per sweep point stops such a step, and ngspice then solves that point again by stepping gmin.
 .option itl2=20
 
 .control

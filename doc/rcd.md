@@ -150,7 +150,7 @@ The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep wit
 Three things in the bench keep a run honest:
 
 - signoff's start-up file sets `ngbehavior=hsa` on SKY130. Under it ngspice solves every point of a DC sweep afresh, which here needed gmin stepping at every point and took 33 to 48 CPU seconds a run. The bench unsets the setting after the netlist has been read and sources `benches/settings.sp`, so that ngspice takes the change up, and then returns to its own circuit (`setcirc 2`). The mismatch draws are made while the netlist is read, so they stay those of the hs reading. Within one reading both ways give the same trip point, to the sweep's step, on the sample that we compared, and continuation from point to point cut the run to about 3 s. The behaviour is undocumented, so `tests/test_rcd_offset_bench.py` checks that the sweep still needs no more than five gmin steppings and that, without the remedy, ngspice still starts nearly every point cold. The same three lines sit in rcd_delay and rcd_ramp.
-- The kit's xhigh_po model lowers its resistance with the voltage across it and turns negative past a few tens of volts. In one SKY130 sample at ff_cold a Newton step from one sweep point to the next settled on a root with r_offset's inner node at -9.7 kV, where the comparator no longer follows its input, and the bench printed -17.6 mV. `.option itl2=20` sends such a point back to a cold start, which found the real solution (-3.9 mV) in that sample.
+- The kit's xhigh_po model lowers its resistance with the voltage across it and turns negative past a few tens of volts. In one SKY130 sample at ff_cold a Newton step from one sweep point to the next settled on a root with r_offset's inner node at -9.7 kV, where the comparator no longer follows its input, and the bench printed -17.6 mV. `.option itl2=20` stops such a step, and ngspice then solves that point again by stepping gmin, which found the real solution (-3.9 mV) in that sample.
 - The measure looks for the fall only between -17 and +5 mV. A fall at the sweep's ends means that a point settled off the circuit's own solution, and the run then fails instead of printing that point.
 
 ### Trip-point budget
