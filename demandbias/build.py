@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from . import netlist
-from .circuits import bias, tile
+from .circuits import bias, peak, tile
 from .circuits.description import Composite
 from .kits import load
 from .layout.compose import draw_cell
@@ -48,8 +48,9 @@ def build(kit_name, out="build"):
     layout.dbu = kit.dbu
     drawn = {}
 
-    # every cell in its own GDS and netlist, with the cells that it holds
-    for cell in the_tile.cells():
+    # every cell in its own GDS and netlist, with the cells that it holds; the peak detector's comparator stands
+    # alone until the peak detector joins the tile
+    for cell in [*the_tile.cells(), peak.describe_comp(kit)]:
         kdb_cell, _ = draw_cell(kit, layout, cell, drawn)
         held = cell.cells() if isinstance(cell, Composite) else [cell]
         netlist.write(folder / "netlist" / f"{cell.name}.spice", held, kit, f"{cell.name} on {kit.name}")

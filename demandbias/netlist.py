@@ -31,6 +31,24 @@ def resistor_cards(block, kit, resistor):
     return cards
 
 
+def capacitor_cards(kit, capacitor):
+    """One card a unit cell, so that the netlist and the layout hold the same devices."""
+    spec = kit.capacitors[capacitor.role]
+    size = f"w={_um(capacitor.width, kit)} l={_um(capacitor.length, kit)}"
+    return [f"X{capacitor.name}_{unit} {capacitor.top} {capacitor.bottom} {spec['model']} {size}"
+            for unit in range(1, capacitor.units + 1)]
+
+
+def diode_cards(kit, diode):
+    spec = kit.diodes[diode.role]
+    if spec["element"] == "d":
+        # a bare junction model, whose kit scales area and perimeter as um2 and um (Magic writes them so too)
+        area = diode.width * diode.length * 1e-6
+        perimeter = 2 * (diode.width + diode.length) * 1e-3
+        return [f"D{diode.name} {diode.anode} {diode.cathode} {spec['model']} area={area:g} pj={perimeter:g}"]
+    return [f"X{diode.name} {diode.anode} {diode.cathode} {spec['model']} w={_um(diode.width, kit)} l={_um(diode.length, kit)}"]
+
+
 def subckt(cell, kit):
     """A block's devices, or a composite's own devices and its part instances."""
     block = getattr(cell, "own", cell)
@@ -40,6 +58,10 @@ def subckt(cell, kit):
             lines += device_cards(block, kit, device)
         for resistor in block.resistors:
             lines += resistor_cards(block, kit, resistor)
+        for capacitor in block.capacitors:
+            lines += capacitor_cards(kit, capacitor)
+        for diode in block.diodes:
+            lines += diode_cards(kit, diode)
     for instance, part, wiring in getattr(cell, "parts", ()):
         lines.append(f"X{instance[1:]} {' '.join(wiring[port] for port in part.ports)} {part.name}")
     lines.append(f".ends {cell.name}")

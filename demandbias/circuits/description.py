@@ -41,6 +41,31 @@ class Resistor:
 
 
 @dataclass
+class Capacitor:
+    """An array of identical MIM unit cells in parallel, rows by columns; top and bottom are the plates' nets."""
+
+    name: str
+    role: str
+    width: int  # nm, one unit cell
+    length: int  # nm, one unit cell
+    units: int
+    top: str
+    bottom: str
+
+
+@dataclass
+class Diode:
+    """A junction diode of one drawn area; a clamp of several is several of these."""
+
+    name: str
+    role: str
+    width: int  # nm
+    length: int  # nm
+    anode: str
+    cathode: str
+
+
+@dataclass
 class Group:
     """A matched group with its dummies inside its own guard ring: a unit-finger mirror, or a pair of two devices
     drawn interdigitated in one row or as a common-centroid quad."""
@@ -78,9 +103,11 @@ class Block:
     resistors: list = field(default_factory=list)
     groups: list = field(default_factory=list)
     clusters: list = field(default_factory=list)
-    floorplan: tuple = ()  # group and cluster names, left to right
+    floorplan: tuple = ()  # group, cluster, resistor, capacitor and diode names, left to right
     notes: dict = field(default_factory=dict)
     quiet: tuple = ()  # high-impedance nets whose channel tracks keep a free track to either neighbour
+    capacitors: list = field(default_factory=list)
+    diodes: list = field(default_factory=list)
 
     def device(self, name):
         for device in self.devices:
@@ -102,10 +129,13 @@ class Block:
         return [*self.devices, *self.dummies()]
 
     def part(self, name):
-        for part in [*self.groups, *self.clusters, *self.resistors]:
+        for part in [*self.groups, *self.clusters, *self.passives()]:
             if part.name == name:
                 return part
-        raise DescriptionError(f"{self.name}: the floorplan names {name!r}, which is no group, cluster or resistor")
+        raise DescriptionError(f"{self.name}: the floorplan names {name!r}, which is no group, cluster or passive part")
+
+    def passives(self):
+        return [*self.resistors, *self.capacitors, *self.diodes]
 
     def body_of(self, device, kit):
         if device.body:
@@ -115,7 +145,7 @@ class Block:
     def validate(self, kit):
         """Refuse a description that no layout or netlist can be made from, with a message that names the fault."""
         names = set()
-        for item in [*self.devices, *self.resistors]:
+        for item in [*self.devices, *self.passives()]:
             if item.name in names:
                 raise DescriptionError(f"{self.name}: {item.name} is declared twice")
             names.add(item.name)
@@ -135,6 +165,16 @@ class Block:
                 raise DescriptionError(f"{self.name}: resistor {resistor.name} has role {resistor.role!r}, which kit {kit.name} does not have")
             if resistor.segments < 1:
                 raise DescriptionError(f"{self.name}: resistor {resistor.name} needs at least one segment")
+        for capacitor in self.capacitors:
+            if capacitor.role not in getattr(kit, "capacitors", {}):
+                raise DescriptionError(f"{self.name}: capacitor {capacitor.name} has role {capacitor.role!r}, which kit {kit.name} does not have")
+            if capacitor.units < 1 or capacitor.width <= 0 or capacitor.length <= 0:
+                raise DescriptionError(f"{self.name}: capacitor {capacitor.name} needs at least one unit of positive size")
+        for diode in self.diodes:
+            if diode.role not in getattr(kit, "diodes", {}):
+                raise DescriptionError(f"{self.name}: diode {diode.name} has role {diode.role!r}, which kit {kit.name} does not have")
+            if diode.width <= 0 or diode.length <= 0:
+                raise DescriptionError(f"{self.name}: diode {diode.name} has a size that is not positive")
         grouped = set()
         for group in self.groups:
             if group.kind not in KINDS:
@@ -169,14 +209,14 @@ class Block:
         for name in self.floorplan:
             part = self.part(name)
             placed.update(getattr(part, "members", (part.name,)))
-        missing = [item.name for item in [*self.devices, *self.resistors] if item.name not in placed]
+        missing = [item.name for item in [*self.devices, *self.passives()] if item.name not in placed]
         if missing:
             raise DescriptionError(f"{self.name}: the floorplan places no group or cluster holding {', '.join(missing)}")
         for port in self.ports:
-            if not any(port in self.nets_of(item) for item in [*self.devices, *self.resistors]):
+            if not any(port in self.nets_of(item) for item in [*self.devices, *self.passives()]):
                 raise DescriptionError(f"{self.name}: port {port} reaches no device")
         for net in self.quiet:
-            if not any(net in self.nets_of(item) for item in [*self.devices, *self.resistors]):
+            if not any(net in self.nets_of(item) for item in [*self.devices, *self.passives()]):
                 raise DescriptionError(f"{self.name}: quiet net {net} reaches no device")
             if net in (self.supply, self.ground):
                 raise DescriptionError(f"{self.name}: {net} is a rail and cannot be a quiet net")
@@ -191,6 +231,10 @@ class Block:
     def nets_of(item):
         if isinstance(item, Resistor):
             return {item.a, item.b}
+        if isinstance(item, Capacitor):
+            return {item.top, item.bottom}
+        if isinstance(item, Diode):
+            return {item.anode, item.cathode}
         return {item.source, item.drain, *item.gates}
 
 

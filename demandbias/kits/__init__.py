@@ -30,6 +30,8 @@ class Kit:
         self.parts = dict(module.PARTS)
         self.devices = dict(module.DEVICES)
         self.resistors = dict(getattr(module, "RESISTORS", {}))
+        self.capacitors = dict(getattr(module, "CAPACITORS", {}))
+        self.diodes = dict(getattr(module, "DIODES", {}))
         self.rules = dict(module.RULES)
         self.rule_roles = dict(module.RULE_ROLES)
 

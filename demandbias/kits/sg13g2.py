@@ -262,3 +262,13 @@ RULE_ROLES = {
     "resistor.marker_width": None,
     "resistor.space": "pSD.b",
 }
+
+# MIM capacitor between Metal5 and TopMetal1, and the junction diodes of the clamps
+PARTS.update({"capacitor": "cap_cmim", "clamp_low": "dantenna", "clamp_high": "dpantenna"})
+CAPACITORS = {
+    "cap_cmim": {"model": "cap_cmim", "density_ff_um2": 1.5},
+}
+DIODES = {
+    "dantenna": {"model": "dantenna", "element": "x", "kind": "n_in_substrate"},
+    "dpantenna": {"model": "dpantenna", "element": "x", "kind": "p_in_well"},
+}

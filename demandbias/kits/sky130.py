@@ -283,3 +283,13 @@ RULE_ROLES.update({
     "resistor.bar_space": "poly.9",
     "resistor.contact_gap": None,
 })
+
+# MIM capacitor between met3 and capm, and the junction diodes of the clamps, which are bare junction models
+PARTS.update({"capacitor": "cap_mim_m3_1", "clamp_low": "diode_pw2nd_05v5", "clamp_high": "diode_pd2nw_05v5"})
+CAPACITORS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "density_ff_um2": 2.0},
+}
+DIODES = {
+    "diode_pw2nd_05v5": {"model": "sky130_fd_pr__diode_pw2nd_05v5", "element": "d", "kind": "n_in_substrate"},
+    "diode_pd2nw_05v5": {"model": "sky130_fd_pr__diode_pd2nw_05v5", "element": "d", "kind": "p_in_well"},
+}

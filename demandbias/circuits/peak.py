@@ -1,0 +1,133 @@
+"""sice_dyncomp: the peak detector's clocked comparator, a PMOS-input double-tail latch with a replica reference."""
+
+from .description import Block, Capacitor, Cluster, Device, Diode, Group, Resistor
+
+COMP_PORTS = ("vdd", "vss", "inp", "clk", "d_pk")
+
+# Sizes in nm per kit; a pair count is the fingers of each side, a capacitor count its unit cells
+SIZES = {
+    "sky130": {
+        "pair": {"width": 5000, "length": 2000, "fingers": 8},
+        "tail": {"width": 420, "length": 4000},
+        "reset": {"width": 420, "length": 150},
+        "gate": {"width": 2000, "length": 500, "fingers": 2},
+        "latch_n": {"width": 1000, "length": 500, "fingers": 2},
+        "latch_p": {"width": 1000, "length": 500, "fingers": 2},
+        "precharge": {"width": 420, "length": 150},
+        "logic": {"p_width": 420, "n_width": 420, "length": 150},
+        "series": {"width": 350, "length": 35000, "segments": 1},
+        "replica_r": {"width": 350, "length": 125000, "segments": 28},
+        "replica_c": {"width": 25000, "length": 25000, "units": 4},
+        "trim": {"width": 2000, "length": 2000, "a_units": 1, "b_units": 2},
+        "clamp": {"width": 1000, "length": 1000},
+    },
+    "sg13g2": {
+        "pair": {"width": 4000, "length": 2000, "fingers": 4},
+        "tail": {"width": 300, "length": 4000},
+        "reset": {"width": 300, "length": 130},
+        "gate": {"width": 2000, "length": 500, "fingers": 2},
+        "latch_n": {"width": 1000, "length": 500, "fingers": 2},
+        "latch_p": {"width": 1000, "length": 500, "fingers": 2},
+        "precharge": {"width": 300, "length": 130},
+        "logic": {"p_width": 300, "n_width": 300, "length": 130},
+        "series": {"width": 500, "length": 36000, "segments": 1},
+        "replica_r": {"width": 500, "length": 147000, "segments": 50},
+        "replica_c": {"width": 29000, "length": 29000, "units": 4},
+        "trim": {"width": 2000, "length": 2000, "a_units": 1, "b_units": 2},
+        "clamp": {"width": 780, "length": 780},
+    },
+}
+
+
+def describe_comp(kit):
+    sizes = SIZES[kit.name]
+    p, n = kit.part("control_p"), kit.part("control_n")
+    poly, mim = kit.part("high_value_resistor"), kit.part("capacitor")
+    low, high = kit.part("clamp_low"), kit.part("clamp_high")
+    pair, tail, reset, gate = sizes["pair"], sizes["tail"], sizes["reset"], sizes["gate"]
+    latch_n, latch_p, precharge, logic = sizes["latch_n"], sizes["latch_p"], sizes["precharge"], sizes["logic"]
+    series, replica_r, replica_c, trim, clamp = (sizes[key] for key in ("series", "replica_r", "replica_c", "trim", "clamp"))
+
+    def mos(name, role, size, gate_net, source, drain, width="width", fingers=1, body=None):
+        return Device(name, role, size[width], (size["length"],), (gate_net,), source, drain, fingers, body)
+
+    devices = [
+        # first stage: the pair integrates onto xa and xb from a weak tail, which the decision switches off, so
+        # that cs stays about one threshold above the inputs
+        mos("mp_tail", p, tail, "tail_g", "vdd", "cs"),
+        mos("mp_in_a", p, pair, "gp", "cs", "xa", fingers=pair["fingers"], body="cs"),
+        mos("mp_in_b", p, pair, "gn", "cs", "xb", fingers=pair["fingers"], body="cs"),
+        mos("mn_reset_a", n, reset, "clk_b", "vss", "xa"),
+        mos("mn_reset_b", n, reset, "clk_b", "vss", "xb"),
+
+        # second stage: a latch precharged high while clk is low; the side whose gate rises faster falls
+        mos("mn_gate_a", n, gate, "xa", "vss", "sa", fingers=gate["fingers"]),
+        mos("mn_gate_b", n, gate, "xb", "vss", "sb", fingers=gate["fingers"]),
+        mos("mn_latch_a", n, latch_n, "ob", "sa", "oa", fingers=latch_n["fingers"]),
+        mos("mn_latch_b", n, latch_n, "oa", "sb", "ob", fingers=latch_n["fingers"]),
+        mos("mp_latch_a", p, latch_p, "ob", "vdd", "oa", fingers=latch_p["fingers"]),
+        mos("mp_latch_b", p, latch_p, "oa", "vdd", "ob", fingers=latch_p["fingers"]),
+        mos("mp_pre_a", p, precharge, "clk", "vdd", "oa"),
+        mos("mp_pre_b", p, precharge, "clk", "vdd", "ob"),
+
+        # clock inverter, and the tail's gate as not (clk and oa and ob)
+        mos("mp_clk", p, logic, "clk", "vdd", "clk_b", "p_width"),
+        mos("mn_clk", n, logic, "clk", "vss", "clk_b", "n_width"),
+        mos("mp_stop_clk", p, logic, "clk", "vdd", "tail_g", "p_width"),
+        mos("mp_stop_a", p, logic, "oa", "vdd", "tail_g", "p_width"),
+        mos("mp_stop_b", p, logic, "ob", "vdd", "tail_g", "p_width"),
+        mos("mn_stop_clk", n, logic, "clk", "vss", "stop_1", "n_width"),
+        mos("mn_stop_a", n, logic, "oa", "stop_1", "stop_2", "n_width"),
+        mos("mn_stop_b", n, logic, "ob", "stop_2", "tail_g", "n_width"),
+
+        # output latch of two NAND gates, holding the decision through the reset; oa falls when inp is low
+        mos("mp_set", p, logic, "oa", "vdd", "q", "p_width"),
+        mos("mp_set_hold", p, logic, "qb", "vdd", "q", "p_width"),
+        mos("mn_set", n, logic, "oa", "vss", "set_1", "n_width"),
+        mos("mn_set_hold", n, logic, "qb", "set_1", "q", "n_width"),
+        mos("mp_clear", p, logic, "ob", "vdd", "qb", "p_width"),
+        mos("mp_clear_hold", p, logic, "q", "vdd", "qb", "p_width"),
+        mos("mn_clear", n, logic, "ob", "vss", "clear_1", "n_width"),
+        mos("mn_clear_hold", n, logic, "q", "clear_1", "qb", "n_width"),
+        mos("mp_out", p, logic, "qb", "vdd", "d_pk", "p_width"),
+        mos("mn_out", n, logic, "qb", "vss", "d_pk", "n_width"),
+    ]
+
+    # each input behind its series resistor and a clamp to either rail; the reference sees the filter's impedance
+    resistors = [
+        Resistor("r_series_a", poly, series["width"], series["length"], series["segments"], "inp", "gp"),
+        Resistor("r_series_b", poly, series["width"], series["length"], series["segments"], "ref", "gn"),
+        Resistor("r_replica", poly, replica_r["width"], replica_r["length"], replica_r["segments"], "ref", "vss"),
+    ]
+    capacitors = [
+        Capacitor("c_replica", mim, replica_c["width"], replica_c["length"], replica_c["units"], "ref", "vss"),
+
+        # the larger load on xb sets the designed trip point above ground
+        Capacitor("c_trim_a", mim, trim["width"], trim["length"], trim["a_units"], "xa", "vss"),
+        Capacitor("c_trim_b", mim, trim["width"], trim["length"], trim["b_units"], "xb", "vss"),
+    ]
+    diodes = [
+        Diode("d_low_a", low, clamp["width"], clamp["length"], "vss", "gp"),
+        Diode("d_high_a", high, clamp["width"], clamp["length"], "gp", "vdd"),
+        Diode("d_low_b", low, clamp["width"], clamp["length"], "vss", "gn"),
+        Diode("d_high_b", high, clamp["width"], clamp["length"], "gn", "vdd"),
+    ]
+    groups = [
+        Group("pair_p", ("mp_in_a", "mp_in_b"), "cs", kind="common_centroid"),
+        Group("gate_n", ("mn_gate_a", "mn_gate_b"), "vss", kind="interdigitated"),
+        Group("latch_n", ("mn_latch_a", "mn_latch_b"), "vss", kind="interdigitated"),
+        Group("latch_p", ("mp_latch_a", "mp_latch_b"), "vdd", kind="interdigitated"),
+    ]
+    clusters = [
+        Cluster("misc_p", ("mp_tail", "mp_pre_a", "mp_pre_b", "mp_clk", "mp_stop_clk", "mp_stop_a", "mp_stop_b",
+                           "mp_set", "mp_set_hold", "mp_clear", "mp_clear_hold", "mp_out"), "vdd"),
+        Cluster("misc_n", ("mn_reset_a", "mn_reset_b", "mn_clk", "mn_stop_clk", "mn_stop_a", "mn_stop_b", "mn_set",
+                           "mn_set_hold", "mn_clear", "mn_clear_hold", "mn_out"), "vss"),
+    ]
+    floorplan = ("c_replica", "r_replica", "r_series_b", "d_low_b", "d_high_b", "pair_p", "d_high_a", "d_low_a",
+                 "r_series_a", "c_trim_a", "c_trim_b", "gate_n", "latch_n", "latch_p", "misc_n", "misc_p")
+
+    # the 20 MOhm inputs and the integration nodes take kickback from any neighbour
+    quiet = ("inp", "ref", "gp", "gn", "xa", "xb")
+    return Block("sice_dyncomp", COMP_PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan,
+                 quiet=quiet, capacitors=capacitors, diodes=diodes).validate(kit)
