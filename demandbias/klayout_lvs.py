@@ -19,6 +19,7 @@ LVS_SECONDS = 1800
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 RESISTOR_MODELS = ("rsil", "rppd", "rhigh")
 CAPACITOR_MODELS = ("cap_cmim",)
+DIODE_MODELS = ("dantenna", "dpantenna")
 LENGTHS = ("w", "l", "ps", "pd")
 AREAS = ("as", "ad")
 
@@ -117,6 +118,9 @@ def reader_card(card, subcircuits, drop_shorted=False):
         letter, count = "R", 3
     elif kind in CAPACITOR_MODELS:
         letter, count = "C", 2
+    elif kind in DIODE_MODELS:
+        # the kit's reader takes a diode's area and perimeter from its w and l
+        letter, count = "D", 2
     else:
         raise LvsError(f"{words[0]}: no subckt and no kit device named {model}")
     if len(nodes) != count:
@@ -125,7 +129,7 @@ def reader_card(card, subcircuits, drop_shorted=False):
 
 
 def reader_schematic(text, cell, title, drop_shorted=False):
-    """The schematic with its kit devices as M, R and C cards, which are all that the kit's LVS reader takes.
+    """The schematic with its kit devices as M, R, C and D cards, which are all that the kit's LVS reader takes.
 
     The kit's deck extracts no transistor whose every terminal sits on one net, such as a dummy finger tied to its
     rail, so drop_shorted leaves those out of the copy, as netgen leaves out shorted dummies. A dummy with an inner

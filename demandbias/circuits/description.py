@@ -173,8 +173,9 @@ class Block:
         for diode in self.diodes:
             if diode.role not in getattr(kit, "diodes", {}):
                 raise DescriptionError(f"{self.name}: diode {diode.name} has role {diode.role!r}, which kit {kit.name} does not have")
-            if diode.width <= 0 or diode.length <= 0:
-                raise DescriptionError(f"{self.name}: diode {diode.name} has a size that is not positive")
+            if not all(isinstance(size, int) and size > 0 for size in (diode.width, diode.length)):
+                raise DescriptionError(f"{self.name}: diode {diode.name} has width {diode.width!r} and length "
+                                       f"{diode.length!r}; both must be whole nm above zero")
         grouped = set()
         for group in self.groups:
             if group.kind not in KINDS:

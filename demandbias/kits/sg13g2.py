@@ -272,3 +272,20 @@ DIODES = {
     "dantenna": {"model": "dantenna", "element": "x", "kind": "n_in_substrate"},
     "dpantenna": {"model": "dpantenna", "element": "x", "kind": "p_in_well"},
 }
+
+# A junction is the Activ under the diode recognition layer (Recog.diode, SG13G2 Layout Rules, section 2), which
+# must not hold nSD. A dantenna must lie outside NWell and a dpantenna inside it (Ant.h and Ant.i, section 7.1).
+LAYER_ROLES.update({"diode_marker": "Recog.diode"})
+RULES.update({
+    "pSD.c": 180,         # pSD enclosure of P+Activ in NWell
+    "pSD.d": 180,         # pSD space to unrelated N+Activ in PWell
+    "pSD.d1": 30,         # pSD space to N+Activ in NWell
+    "Act.d": 122000,      # Activ area, nm^2
+    "Cnt.b1": 200,        # Cont space in an array of more than 4 rows and more than 4 columns
+})
+RULE_ROLES.update({
+    "diode.implant_enclosure": "pSD.c",
+    "diode.implant_space": ("pSD.d", "pSD.d1"),
+    "diff.min_area": "Act.d",
+    "contact.array_space": "Cnt.b1",
+})

@@ -293,3 +293,15 @@ DIODES = {
     "diode_pw2nd_05v5": {"model": "sky130_fd_pr__diode_pw2nd_05v5", "element": "d", "kind": "n_in_substrate"},
     "diode_pd2nw_05v5": {"model": "sky130_fd_pr__diode_pd2nw_05v5", "element": "d", "kind": "p_in_well"},
 }
+
+# A junction is the diffusion under the diode identification layer (areaid.de, 81:23 in the kit's GDS layer table),
+# which Magic needs to read it as a diode rather than as plain diffusion. Its implant encloses it as a transistor's
+# does, and the opposite implant of its tap ring may abut that implant.
+LAYERS.update({"areaid_de": (81, 23)})
+LAYER_ROLES.update({"diode_marker": "areaid_de"})
+RULE_ROLES.update({
+    "diode.implant_enclosure": "nsdm.enc",
+    "diode.implant_space": None,
+    "diff.min_area": None,
+    "contact.array_space": None,
+})

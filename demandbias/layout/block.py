@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from ..circuits.description import PAIRS, Cluster, Group, Resistor
+from ..circuits.description import PAIRS, Cluster, Diode, Group, Resistor
 from .drawing import Drawing, LayoutError, Rect
 from .mirror import draw_cluster, draw_mirror, is_thick
 from .pair import draw_common_centroid, draw_interdigitated
@@ -38,6 +38,9 @@ def _draw_part(drawing, block, part, x):
     if isinstance(part, Resistor):
         from .passives import draw_resistor
         return draw_resistor(drawing, part, block.ground, x, 0)
+    if isinstance(part, Diode):
+        from .diode import draw_diode
+        return draw_diode(drawing, part, block.ground, x, 0)
     raise TypeError(part)
 
 
