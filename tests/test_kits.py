@@ -10,7 +10,7 @@ from demandbias.kits import KITS, KitError, load
 
 SG13G2_TECH = "ihp-sg13g2/libs.tech/klayout/tech"
 SKY130_TECH = "sky130A/libs.tech"
-AREA_RULES = {"sky130": ("li.6", "m1.6", "m2.6"), "sg13g2": ("M1.d", "M2.d", "M3.d")}
+AREA_RULES = {"sky130": ("li.6", "m1.6", "m2.6"), "sg13g2": ("M1.d", "M2.d", "M3.d", "Act.d")}
 
 
 def kit_file(relative):
