@@ -71,7 +71,7 @@ def test_unknown_diode_role_and_empty_diode_are_refused(kit):
     with pytest.raises(DescriptionError, match="diode d_low_a has role 'nokit_diode'"):
         block.validate(kit)
     block = garble(kit, lambda block: setattr(block.diodes[1], "width", 0))
-    with pytest.raises(DescriptionError, match="diode d_high_a has a size that is not positive"):
+    with pytest.raises(DescriptionError, match="diode d_high_a has width 0 and length [0-9]+; both must be whole nm above zero"):
         block.validate(kit)
 
 
