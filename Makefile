@@ -1,5 +1,5 @@
 KITS := sky130 sg13g2
-CELLS := sice_bias sice_rcdcomp sice_rcd sice_tile
+CELLS := sice_bias sice_rcdcomp sice_rcd sice_tile sice_dyncomp
 KPEX_VERSION := 0.6.12
 
 .PHONY: all test pytest klayout-lvs signoff signoff-sky130 signoff-sg13g2 clean tools $(KITS) pex

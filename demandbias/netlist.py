@@ -32,7 +32,8 @@ def resistor_cards(block, kit, resistor):
 
 
 def capacitor_cards(kit, capacitor):
-    """One card a unit cell, so that the netlist and the layout hold the same devices."""
+    """One card a unit cell, so that the netlist and the layout hold the same devices. The top plate comes first,
+    as in both kits' models and in Magic's extraction."""
     spec = kit.capacitors[capacitor.role]
     size = f"w={_um(capacitor.width, kit)} l={_um(capacitor.length, kit)}"
     return [f"X{capacitor.name}_{unit} {capacitor.top} {capacitor.bottom} {spec['model']} {size}"

@@ -10,7 +10,8 @@ from demandbias.kits import KITS, KitError, load
 
 SG13G2_TECH = "ihp-sg13g2/libs.tech/klayout/tech"
 SKY130_TECH = "sky130A/libs.tech"
-AREA_RULES = {"sky130": ("li.6", "m1.6", "m2.6"), "sg13g2": ("M1.d", "M2.d", "M3.d")}
+AREA_RULES = {"sky130": ("li.6", "m1.6", "m2.6", "m3.6", "m4.4a"),
+              "sg13g2": ("M1.d", "M2.d", "M3.d", "M4.d", "M5.d", "MIM.g")}
 
 
 def kit_file(relative):
@@ -60,7 +61,7 @@ def test_every_role_reaches_a_rule_layer_or_device(name):
     for role, layer in kit.layer_roles.items():
         assert layer is None or kit.layer(role) in kit.layers.values()
     for part in kit.parts.values():
-        assert part in kit.devices or part in kit.resistors
+        assert any(part in known for known in (kit.devices, kit.resistors, kit.capacitors, kit.diodes))
 
 
 @pytest.mark.parametrize("name", KITS)
@@ -81,8 +82,9 @@ def test_sg13g2_layers_are_those_of_the_kit_layer_map():
 
 def deck_value(rule, deck, maximal):
     """A rule's value in um from the kit's DRC deck: its rule table, where Metal2 to Metal5 and Via2 to Via4 share
-    the entries Mn and Vn, or else the text of the full rule set."""
+    the entries Mn and Vn and the MIM rules are spelled Mim, or else the text of the full rule set."""
     key = re.sub(r"^M[2-5]\.", "Mn.", re.sub(r"^V[2-4]\.", "Vn.", rule)).replace(".", "_")
+    key = re.sub(r"^MIM_", "Mim_", key)
     if key in deck:
         return deck[key]
     found = re.search(rf'output\("{re.escape(rule)}", "[^"]*= *([0-9.]+)"\)', maximal)
@@ -100,10 +102,11 @@ def test_sg13g2_rules_are_those_of_the_kit_rule_deck():
 
 
 def test_deck_value_reads_both_forms_and_refuses_an_unknown_rule():
-    deck = {"Mn_b": 0.21, "Cnt_a": 0.16}
+    deck = {"Mn_b": 0.21, "Cnt_a": 0.16, "Mim_c": 0.6}
     maximal = 'end.().output("M2.c1", "Min. Metal2 endcap enclosure of Via1 = 0.05")'
     assert deck_value("M3.b", deck, maximal) == 0.21
     assert deck_value("Cnt.a", deck, maximal) == 0.16
+    assert deck_value("MIM.c", deck, maximal) == 0.6
     assert deck_value("M2.c1", deck, maximal) == 0.05
     with pytest.raises(AssertionError, match="no value for Cnt.zz"):
         deck_value("Cnt.zz", deck, maximal)
@@ -146,9 +149,9 @@ def magic_name(rule):
 def sky130_deck_values(rule, rules, klayout, magic):
     """A SKY130 rule's values in nm from the KLayout deck, or else from Magic's DRC rules. A rule that Magic checks
     only in a sum with other rules of ours is read from that sum."""
-    found = re.findall(rf'output\("{re.escape(rule)}", "[^"]*: *([0-9.]+) *um"\)', klayout)
+    found = re.findall(rf'output\("{re.escape(rule)}(?:_[ab])?", "[^"]*: *([0-9.]+) *um(²?)"\)', klayout)
     if found:
-        return {round(float(value) * 1000) for value in found}
+        return {round(float(value) * (1e6 if area else 1000)) for value, area in found}
     own = magic_name(rule)
     alone = {value for cited, value in magic if cited == own}
     if alone:
@@ -169,6 +172,18 @@ def test_sky130_thick_oxide_rules_are_those_of_the_kit_rule_decks():
     kit = load("sky130")
     checked = [rule for rule in kit.rules if rule.startswith("hv")]
     assert checked
+    for rule in checked:
+        assert sky130_deck_values(rule, kit.rules, klayout, magic) == {kit.rules[rule]}, rule
+
+
+def test_sky130_capacitor_rules_are_those_of_the_kit_rule_decks():
+    klayout = kit_file(f"{SKY130_TECH}/klayout/drc/sky130A_mr.drc").read_text()
+    magic = magic_drc(kit_file(f"{SKY130_TECH}/magic/sky130A.tech").read_text())
+    kit = load("sky130")
+
+    # Magic states capm.8 only less via2.4, a rule that we do not hold
+    checked = [rule for rule in kit.rules if rule.split(".")[0] in ("capm", "via2", "m3", "via3", "m4")]
+    checked.remove("capm.8")
     for rule in checked:
         assert sky130_deck_values(rule, kit.rules, klayout, magic) == {kit.rules[rule]}, rule
 

@@ -266,9 +266,85 @@ RULE_ROLES = {
 # MIM capacitor between Metal5 and TopMetal1, and the junction diodes of the clamps
 PARTS.update({"capacitor": "cap_cmim", "clamp_low": "dantenna", "clamp_high": "dpantenna"})
 CAPACITORS = {
-    "cap_cmim": {"model": "cap_cmim", "density_ff_um2": 1.5},
+    "cap_cmim": {"model": "cap_cmim", "density_ff_um2": 1.5, "perimeter_ff_um": 0.04},
 }
 DIODES = {
     "dantenna": {"model": "dantenna", "element": "x", "kind": "n_in_substrate"},
     "dpantenna": {"model": "dpantenna", "element": "x", "kind": "p_in_well"},
 }
+
+# The MIM array: MIM over a Metal5 bottom plate, contacted by Vmim to a TopMetal1 cover, with both plates brought
+# down through Via4, Metal4 and Via3 to Metal3 and on to Metal2. The Layout Rules (MIM section) allow Vmim in place
+# of TopVia1 inside MIM, so Vmim keeps TopVia1's size, space and TopMetal1 enclosure. A plate-level island of
+# another net keeps the largest Metal5 space, that of wide lines.
+LAYERS.update({"Via3.drawing": (49, 0), "Metal4.drawing": (50, 0), "Via4.drawing": (66, 0)})
+LAYER_ROLES.update({
+    "riser_via": "Via3.drawing",
+    "riser": "Metal4.drawing",
+    "plate_via": "Via4.drawing",
+    "plate": "Metal5.drawing",
+    "mim": "MIM.drawing",
+    "mim_via": "Vmim.drawing",
+    "cover_via": "TopVia1.drawing",
+    "cover": "TopMetal1.drawing",
+})
+RULES.update({
+    "V2.b1": 290,         # Via2 space in an array of more than 3 rows and columns
+    "V3.a": 190,          # Via3 width, minimum and maximum
+    "V3.b": 220,          # Via3 space
+    "V3.b1": 290,         # Via3 space in an array of more than 3 rows and columns
+    "V3.c1": 50,          # Metal3 endcap enclosure of Via3
+    "M4.c1": 50,          # Metal4 endcap enclosure of Via3
+    "M4.d": 144000,       # Metal4 area, nm^2
+    "V4.a": 190,          # Via4 width, minimum and maximum
+    "V4.b": 220,          # Via4 space
+    "V4.b1": 290,         # Via4 space in an array of more than 3 rows and columns
+    "V4.c1": 50,          # Metal4 endcap enclosure of Via4
+    "M5.b": 210,          # Metal5 space
+    "M5.c1": 50,          # Metal5 endcap enclosure of Via4
+    "M5.d": 144000,       # Metal5 area, nm^2
+    "M5.e": 240,          # Metal5 space where a line is wider than 0.39 um over a parallel run of 1 um
+    "M5.f": 600,          # Metal5 space where a line is wider than 10 um over a parallel run of 10 um
+    "TV1.a": 420,         # TopVia1 width, minimum and maximum
+    "TV1.b": 420,         # TopVia1 space
+    "TV1.c": 100,         # Metal5 enclosure of TopVia1
+    "TV1.d": 420,         # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,        # TopMetal1 width
+    "MIM.a": 1140,        # MIM width
+    "MIM.b": 600,         # MIM space
+    "MIM.c": 600,         # Metal5 enclosure of MIM
+    "MIM.d": 360,         # MIM enclosure of TopVia1
+    "MIM.g": 5625000000,  # MIM area per device, maximum, nm^2
+})
+RULE_ROLES.update({
+    "mim.min_width": "MIM.a",
+    "mim.max_area": "MIM.g",
+    "mim.space": "MIM.b",
+    "mim.mim_via_enclosure": "MIM.d",
+    "mim.plate_via_space": None,
+    "mim_via.size": "TV1.a",
+    "mim_via.space": "TV1.b",
+    "plate.mim_enclosure": "MIM.c",
+    "plate.space": ("M5.b", "M5.e", "M5.f"),
+    "plate.min_area": "M5.d",
+    "cover.mim_via_enclosure": "TV1.d",
+    "cover.min_width": "TM1.a",
+    "cover.min_area": None,
+    "riser.min_area": "M4.d",
+    "via.array_space": "V2.b1",
+    "riser_via.size": "V3.a",
+    "riser_via.space": "V3.b",
+    "riser_via.array_space": "V3.b1",
+    "riser_via.below_enclosure": "V3.c1",
+    "riser_via.above_enclosure": "M4.c1",
+    "plate_via.size": "V4.a",
+    "plate_via.space": "V4.b",
+    "plate_via.array_space": "V4.b1",
+    "plate_via.below_enclosure": "V4.c1",
+    "plate_via.above_enclosure": "M5.c1",
+    "cover_via.size": "TV1.a",
+    "cover_via.space": "TV1.b",
+    "cover_via.array_space": None,
+    "cover_via.below_enclosure": "TV1.c",
+    "cover_via.above_enclosure": "TV1.d",
+})

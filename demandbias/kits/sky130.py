@@ -287,9 +287,75 @@ RULE_ROLES.update({
 # MIM capacitor between met3 and capm, and the junction diodes of the clamps, which are bare junction models
 PARTS.update({"capacitor": "cap_mim_m3_1", "clamp_low": "diode_pw2nd_05v5", "clamp_high": "diode_pd2nw_05v5"})
 CAPACITORS = {
-    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "density_ff_um2": 2.0},
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "density_ff_um2": 2.0, "perimeter_ff_um": 0.19},
 }
 DIODES = {
     "diode_pw2nd_05v5": {"model": "sky130_fd_pr__diode_pw2nd_05v5", "element": "d", "kind": "n_in_substrate"},
     "diode_pd2nw_05v5": {"model": "sky130_fd_pr__diode_pd2nw_05v5", "element": "d", "kind": "p_in_well"},
 }
+
+# The MIM array: capm over a met3 bottom plate, contacted by via3 to a met4 cover, with both plates brought down
+# through via2 and via1 to met1. Rules are named as in the periphery rules' capm, via2, met3, via3 and met4
+# sections, as the kit's KLayout deck reports them.
+LAYERS.update({"via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44)})
+LAYER_ROLES.update({
+    "riser_via": None,
+    "riser": None,
+    "plate_via": "via2",
+    "plate": "met3",
+    "mim": "capm",
+    "mim_via": "via3",
+    "cover_via": "via3",
+    "cover": "met4",
+})
+RULES.update({
+    "capm.1": 1000,       # capm width
+    "capm.2a": 840,       # capm spacing
+    "capm.2b": 1200,      # met3 bottom plate spacing
+    "capm.3": 140,        # met3 enclosure of capm
+    "capm.4": 140,        # capm enclosure of via3
+    "capm.8": 140,        # capm spacing to via2
+    "via2.1a": 200,       # via2 size
+    "via2.2": 200,        # via2 spacing
+    "via2.5": 85,         # met2 enclosure of via2, one direction
+    "m3.4": 65,           # met3 enclosure of via2
+    "m3.6": 240000,       # met3 area, nm^2
+    "via3.1": 200,        # via3 size
+    "via3.2": 200,        # via3 spacing
+    "via3.5": 90,         # met3 enclosure of via3, one direction
+    "m4.1": 300,          # met4 width
+    "m4.3": 65,           # met4 enclosure of via3
+    "m4.4a": 240000,      # met4 area, nm^2
+})
+RULE_ROLES.update({
+    "mim.min_width": "capm.1",
+    "mim.max_area": None,
+    "mim.space": "capm.2a",
+    "mim.mim_via_enclosure": "capm.4",
+    "mim.plate_via_space": "capm.8",
+    "mim_via.size": "via3.1",
+    "mim_via.space": "via3.2",
+    "plate.mim_enclosure": "capm.3",
+    "plate.space": "capm.2b",
+    "plate.min_area": "m3.6",
+    "cover.mim_via_enclosure": "m4.3",
+    "cover.min_width": "m4.1",
+    "cover.min_area": "m4.4a",
+    "riser.min_area": None,
+    "via.array_space": None,
+    "riser_via.size": None,
+    "riser_via.space": None,
+    "riser_via.array_space": None,
+    "riser_via.below_enclosure": None,
+    "riser_via.above_enclosure": None,
+    "plate_via.size": "via2.1a",
+    "plate_via.space": "via2.2",
+    "plate_via.array_space": None,
+    "plate_via.below_enclosure": "via2.5",
+    "plate_via.above_enclosure": "m3.4",
+    "cover_via.size": "via3.1",
+    "cover_via.space": "via3.2",
+    "cover_via.array_space": None,
+    "cover_via.below_enclosure": "via3.5",
+    "cover_via.above_enclosure": "m4.3",
+})

@@ -2,7 +2,7 @@
 
 import klayout.db as kdb
 
-from ..circuits.description import PAIRS, Cluster, Group, Resistor
+from ..circuits.description import PAIRS, Capacitor, Cluster, Diode, Group, Resistor
 from .drawing import Drawing, LayoutError, Rect
 from .mirror import draw_cluster, draw_mirror, is_thick
 from .pair import draw_common_centroid, draw_interdigitated
@@ -38,6 +38,11 @@ def _draw_part(drawing, block, part, x):
     if isinstance(part, Resistor):
         from .passives import draw_resistor
         return draw_resistor(drawing, part, block.ground, x, 0)
+    if isinstance(part, Capacitor):
+        from .capacitor import draw_capacitor
+        return draw_capacitor(drawing, part, block.ground, x, 0)
+    if isinstance(part, Diode):
+        raise LayoutError(f"diode {part.name} of {block.name}: no primitive draws diodes yet")
     raise TypeError(part)
 
 
