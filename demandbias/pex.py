@@ -211,10 +211,13 @@ def extract(cell, build="build", mode="c"):
     flat = flat_layout(layout, cell, work / f"{cell}.gds")
 
     # klayout-pex
+    # MIM capacitors stay devices of the kit's model, which carries their corners and mismatch. By default
+    # klayout-pex replaces them by the capacitance of their plates, and the netlist then no longer matches the
+    # schematic.
     kpex_netlist = work / f"{cell}.kpex.spice"
     command = [str(kpex), "extract", "--pdk", PDK, "--2.5D", "--mode", MODES[mode], "--gds", str(flat.resolve()),
                "--schematic", str(reader_copy.resolve()), "--cell", cell, "--out-dir", str(work.resolve()),
-               "--out-netlist", str(kpex_netlist.resolve()), "--cache-lvs", "false"]
+               "--out-netlist", str(kpex_netlist.resolve()), "--cache-lvs", "false", "--blackbox", "true"]
     console = work / "console.log"
     try:
         status = run_logged(command, console, KPEX_SECONDS, work)
