@@ -23,8 +23,8 @@ def built(kit, tmp_path_factory):
     path = tmp_path_factory.mktemp(f"capacitor_{kit.name}") / "captest.gds"
     layout.write(str(path))
 
-    # connectivity of the ladder, with the cuts on a MIM apart from the cover's own vias, since SKY130 draws both on
-    # one layer
+    # Connectivity of the ladder. Cuts on a MIM are kept apart from the cover's own vias, because SKY130 draws both
+    # on via3.
     read = kdb.Layout()
     read.read(str(path))
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(read, read.top_cell(), []))
