@@ -12,6 +12,9 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
           "a": 1e-18}
 VALUE = re.compile(r"((?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?", re.IGNORECASE)
 
+# Ground nets of both netlists: the cells' ground, ngspice's and Magic's substrate
+GROUNDS = {"vss", "0", "untied_substrate"}
+
 # Title lines of the two netlists
 KPEX_TITLE = "klayout-pex"
 MAGIC_TITLE = "extracted by Magic"
@@ -70,6 +73,33 @@ def capacitors(path, cell):
     return found
 
 
+def floating_nets(path, cell):
+    """Nets of Magic's netlist that no device reaches: Magic ties each to ground through its own Rfloat card."""
+    circuit = {name.lower(): circuit for name, circuit in subckts(cards(Path(path).read_text(errors="replace"))).items()}[cell.lower()]
+    reached, floating = set(), set()
+    for card in circuit.cards:
+        words = card.split()
+        if words[0][0] in "Cc":
+            continue
+        if words[0].lower().startswith("rfloat"):
+            floating.add(words[1].lower())
+        elif not words[0].lower().startswith("rsubstrate"):
+            reached.update(word.lower() for word in words[1:] if "=" not in word)
+    return floating - reached - GROUNDS
+
+
+def adjusted(found, floating, grounds):
+    """Magic's total without its floating nodes and with each coupling between two signal nets halved, since Magic
+    releases before 8.3.679 count each sidewall twice."""
+    value = 0.0
+    for first, second, farad in found:
+        nets = {first.lower(), second.lower()}
+        if nets & floating:
+            continue
+        value += farad if nets & grounds else farad / 2
+    return value
+
+
 def total(found):
     return sum(value for _, _, value in found)
 
@@ -93,8 +123,15 @@ def compare(cell, build, magic):
             raise CapError(f"{path} opens with {line!r}, not with a title that says {mark!r}")
 
     kpex_total = total(capacitors(kpex_netlist, cell)) * 1e15
-    magic_total = total(capacitors(magic_netlist, cell)) * 1e15
-    return f"klayout-pex {kpex_total:.1f} fF, Magic {magic_total:.1f} fF, ratio {kpex_total / magic_total:.2f}"
+    found = capacitors(magic_netlist, cell)
+    magic_total = total(found) * 1e15
+    floating = floating_nets(magic_netlist, cell)
+    bare = adjusted(found, floating, GROUNDS) * 1e15
+    line = f"klayout-pex {kpex_total:.1f} fF, Magic {magic_total:.1f} fF, ratio {kpex_total / magic_total:.2f}"
+    if not bare:
+        return line + "; Magic holds nothing outside its floating nodes"
+    return (line + f"; Magic without {len(floating)} floating nodes and with coupling halved {bare:.1f} fF, "
+            f"ratio {kpex_total / bare:.2f}")
 
 
 def main(argv=None):

@@ -1,9 +1,11 @@
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from demandbias.captotal import CapError, capacitors, farads, main, total
+from demandbias.captotal import GROUNDS, CapError, adjusted, capacitors, farads, floating_nets, main, total
 
 CASES = Path(__file__).parent / "cases" / "pex"
 
@@ -49,7 +51,7 @@ def folders(tmp_path):
     build, magic = tmp_path / "build", tmp_path / "magic"
     (build / "sg13g2" / "pex").mkdir(parents=True)
     magic.mkdir()
-    for cell in ("pair", "track"):
+    for cell in ("pair", "track", "latch"):
         shutil.copy(CASES / f"{cell}_pex.spice", build / "sg13g2" / "pex" / f"{cell}.spice")
         shutil.copy(CASES / f"{cell}_magic.spice", magic / f"{cell}.spice")
     return build, magic
@@ -65,8 +67,9 @@ def run(folders, capsys, *cells):
 def test_both_cells_in_either_order(folders, capsys, cells):
     status, output = run(folders, capsys, *cells)
     assert status == 0, output.err
-    rows = {"pair": "pair: klayout-pex 33.2 fF, Magic 39.1 fF, ratio 0.85",
-            "track": "track: klayout-pex 30.0 fF, Magic 30.0 fF, ratio 1.00"}
+    untied = "; Magic holds nothing outside its floating nodes"
+    rows = {"pair": "pair: klayout-pex 33.2 fF, Magic 39.1 fF, ratio 0.85" + untied,
+            "track": "track: klayout-pex 30.0 fF, Magic 30.0 fF, ratio 1.00" + untied}
     assert output.out.splitlines() == [rows[cell] for cell in cells]
 
 
@@ -88,3 +91,45 @@ def test_unknown_kit(folders, capsys):
     build, magic = folders
     assert main(["--kit", "sky130", "--build", str(build), "--magic", str(magic), "pair"]) == 2
     assert "unknown kit 'sky130'" in capsys.readouterr().err
+
+
+# Magic's floating nodes and doubled coupling
+
+def test_floating_node_is_one_that_no_device_reaches():
+    assert floating_nets(CASES / "latch_magic.spice", "latch") == {"body"}
+
+
+def test_adjusted_total_drops_floating_nodes_and_halves_coupling():
+    found = capacitors(CASES / "latch_magic.spice", "latch")
+    assert total(found) == pytest.approx(40e-15)
+    assert adjusted(found, {"body"}, GROUNDS) == pytest.approx(20e-15)
+
+    # a node that is not floating keeps its ground capacitance and half its coupling
+    assert adjusted(found, set(), GROUNDS) == pytest.approx(10e-15 + 5e-15 + 5e-15 + 3.5e-15 + 3e-15)
+
+
+@pytest.mark.parametrize("cells", [("latch", "track"), ("track", "latch")])
+def test_adjusted_ratio_in_either_order(folders, capsys, cells):
+    status, output = run(folders, capsys, *cells)
+    assert status == 0, output.err
+    latch = ("latch: klayout-pex 20.4 fF, Magic 40.0 fF, ratio 0.51; Magic without 1 floating nodes and with coupling "
+             "halved 20.0 fF, ratio 1.02")
+    assert latch in output.out.splitlines()
+
+
+# sice_dyncomp on SG13G2: signoff's pex check reads Magic's total, which the 20 MOhm replica's floating bodies and
+# doubled coupling inflate, so this comparison stands in for it (signoff/pending)
+
+def test_dyncomp_extraction_agrees_with_magic_adjusted(tmp_path, capsys):
+    root = Path(__file__).resolve().parents[1]
+    netlist = root / "build/sg13g2/pex/sice_dyncomp.spice"
+    if not netlist.is_file():
+        subprocess.run(["make", "pex", f"PYTHON={sys.executable}"], cwd=root, check=True, capture_output=True)
+    magic = tmp_path / "magic"
+    done = subprocess.run(["signoff", "extract", "signoff/magic_sg13g2.toml", "sice_dyncomp", "--to", str(magic)],
+                          cwd=root, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert main(["--kit", "sg13g2", "--build", str(root / "build"), "--magic", str(magic), "sice_dyncomp"]) == 0
+    line = capsys.readouterr().out
+    ratio = float(line.rsplit("ratio ", 1)[1])
+    assert 0.8 < ratio < 1.25, line
