@@ -1,44 +1,56 @@
 * dyn_offset: the peak detector comparator's trip point, its designed offset included
-* A bisection of short clocked transients inside one run. Each transient starts from an operating point with the
-* input settled at the trial level through the filter's impedance, runs two clock edges, and reads d_pk after the
-* second decision; d_pk high means the input is below the trip point.
+* A bisection of short transients, each one decision from an operating point with the input settled at the trial level.
 
 Xdut vdd 0 inp clk d_pk sice_dyncomp
 Vvdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 2u 20n 20n 6.23u 12.5u)
+Vhalf half 0 {vdd/2}
+Vclk clk 0 pulse(0 {vdd} 50n 20n 20n 6.23u 12.5u)
 
-* the filter's impedance: 20 MOhm from the trial level and 5 pF to ground, as the reference's replica inside
+* the filter's impedance, as the reference's replica inside the cell
 Vtrial trial 0 0
 Rfilter trial inp 20meg
 Cfilter inp 0 5p
 
+* d_pk starts low, so that only a decision below the trip point moves it
+.nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
+
+* Trapezoidal steps of 10 ns moved the trip by 0.2 mV against 1 ns; Gear at 10 ns agrees with 1 ns within 0.02 mV.
+.option method=gear
+
 .control
 let low = -0.02
 let high = 0.02
-let half = {vdd} / 2
 
 * the bracket's ends must decide either way, or the trip point lies outside it
 alter vtrial dc = low
-tran 20n 20u
-let below = v(d_pk)[length(v(d_pk)) - 1]
+tran 10n 0.9u
+let result = v(d_pk)[length(time) - 1] - v(half)[0]
+set below = "$&result"
+destroy all
 alter vtrial dc = high
-tran 20n 20u
-let above = v(d_pk)[length(v(d_pk)) - 1]
-if below < half
+tran 10n 0.9u
+let result = v(d_pk)[length(time) - 1] - v(half)[0]
+set above = "$&result"
+destroy all
+if $below < 0
   echo "error: d_pk is low with the input at the bracket's lower end"
   quit 1
 end
-if above > half
+if $above > 0
   echo "error: d_pk is high with the input at the bracket's upper end"
   quit 1
 end
 
+* every result leaves its plot, so that the bracket's vectors stay in the constant plot
 let step = 0
-while step < 12
+while step < 9
   let trial = (low + high) / 2
   alter vtrial dc = trial
-  tran 20n 20u
-  if v(d_pk)[length(v(d_pk)) - 1] > half
+  tran 10n 0.9u
+  let result = v(d_pk)[length(time) - 1] - v(half)[0]
+  set decided = "$&result"
+  destroy all
+  if $decided > 0
     let low = trial
   else
     let high = trial

@@ -7,19 +7,19 @@ COMP_PORTS = ("vdd", "vss", "inp", "clk", "d_pk")
 # Sizes in nm per kit; a pair count is the fingers of each side, a capacitor count its unit cells
 SIZES = {
     "sky130": {
-        "pair": {"width": 5000, "length": 2000, "fingers": 8},
-        "tail": {"width": 420, "length": 4000},
+        "pair": {"width": 5000, "length": 2000, "fingers": 4},
+        "tail": {"width": 420, "length": 12000},
         "reset": {"width": 420, "length": 150},
         "gate": {"width": 2000, "length": 500, "fingers": 2},
         "latch_n": {"width": 1000, "length": 500, "fingers": 2},
         "latch_p": {"width": 1000, "length": 500, "fingers": 2},
         "precharge": {"width": 420, "length": 150},
         "logic": {"p_width": 420, "n_width": 420, "length": 150},
-        "series": {"width": 350, "length": 35000, "segments": 1},
+        "series": {"width": 350, "length": 10000, "segments": 1},
         "replica_r": {"width": 350, "length": 125000, "segments": 28},
         "replica_c": {"width": 25000, "length": 25000, "units": 4},
-        "trim": {"width": 2000, "length": 2000, "a_units": 1, "b_units": 2},
-        "clamp": {"width": 1000, "length": 1000},
+        "trim": {"width": 2000, "length": 2000, "a_units": 13, "b_units": 14},
+        "clamp": {"width": 1000, "length": 500},
     },
     "sg13g2": {
         "pair": {"width": 4000, "length": 2000, "fingers": 4},
@@ -70,27 +70,41 @@ def describe_comp(kit):
         mos("mp_pre_a", p, precharge, "clk", "vdd", "oa"),
         mos("mp_pre_b", p, precharge, "clk", "vdd", "ob"),
 
-        # clock inverter, and the tail's gate as not (clk and oa and ob)
+        # oa and ob each drive one inverter, so that the logic behind loads and kicks both sides alike
+        mos("mp_buffer_a", p, logic, "oa", "vdd", "na", "p_width"),
+        mos("mn_buffer_a", n, logic, "oa", "vss", "na", "n_width"),
+        mos("mp_buffer_b", p, logic, "ob", "vdd", "nb", "p_width"),
+        mos("mn_buffer_b", n, logic, "ob", "vss", "nb", "n_width"),
+
+        # clock inverter, and the tail's gate as not (clk and not (na or nb))
         mos("mp_clk", p, logic, "clk", "vdd", "clk_b", "p_width"),
         mos("mn_clk", n, logic, "clk", "vss", "clk_b", "n_width"),
+        mos("mp_go_a", p, logic, "na", "vdd", "go_1", "p_width"),
+        mos("mp_go_b", p, logic, "nb", "go_1", "go", "p_width"),
+        mos("mn_go_a", n, logic, "na", "vss", "go", "n_width"),
+        mos("mn_go_b", n, logic, "nb", "vss", "go", "n_width"),
         mos("mp_stop_clk", p, logic, "clk", "vdd", "tail_g", "p_width"),
-        mos("mp_stop_a", p, logic, "oa", "vdd", "tail_g", "p_width"),
-        mos("mp_stop_b", p, logic, "ob", "vdd", "tail_g", "p_width"),
+        mos("mp_stop_go", p, logic, "go", "vdd", "tail_g", "p_width"),
         mos("mn_stop_clk", n, logic, "clk", "vss", "stop_1", "n_width"),
-        mos("mn_stop_a", n, logic, "oa", "stop_1", "stop_2", "n_width"),
-        mos("mn_stop_b", n, logic, "ob", "stop_2", "tail_g", "n_width"),
+        mos("mn_stop_go", n, logic, "go", "stop_1", "tail_g", "n_width"),
 
-        # output latch of two NAND gates, holding the decision through the reset; oa falls when inp is low
-        mos("mp_set", p, logic, "oa", "vdd", "q", "p_width"),
-        mos("mp_set_hold", p, logic, "qb", "vdd", "q", "p_width"),
-        mos("mn_set", n, logic, "oa", "vss", "set_1", "n_width"),
-        mos("mn_set_hold", n, logic, "qb", "set_1", "q", "n_width"),
-        mos("mp_clear", p, logic, "ob", "vdd", "qb", "p_width"),
-        mos("mp_clear_hold", p, logic, "q", "vdd", "qb", "p_width"),
-        mos("mn_clear", n, logic, "ob", "vss", "clear_1", "n_width"),
-        mos("mn_clear_hold", n, logic, "q", "clear_1", "qb", "n_width"),
+        # output latch of two NOR gates, holding the decision through the reset; na rises when inp is low
+        mos("mp_set", p, logic, "na", "vdd", "set_1", "p_width"),
+        mos("mp_set_hold", p, logic, "q", "set_1", "qb", "p_width"),
+        mos("mn_set", n, logic, "na", "vss", "qb", "n_width"),
+        mos("mn_set_hold", n, logic, "q", "vss", "qb", "n_width"),
+        mos("mp_clear", p, logic, "nb", "vdd", "clear_1", "p_width"),
+        mos("mp_clear_hold", p, logic, "qb", "clear_1", "q", "p_width"),
+        mos("mn_clear", n, logic, "nb", "vss", "q", "n_width"),
+        mos("mn_clear_hold", n, logic, "qb", "vss", "q", "n_width"),
         mos("mp_out", p, logic, "qb", "vdd", "d_pk", "p_width"),
         mos("mn_out", n, logic, "qb", "vss", "d_pk", "n_width"),
+
+        # second clamps behind the series resistors
+        mos("mn_clamp_high_a", n, clamp, "gp", "vss", "gp"),
+        mos("mn_clamp_low_a", n, clamp, "vss", "vss", "gp"),
+        mos("mn_clamp_high_b", n, clamp, "gn", "vss", "gn"),
+        mos("mn_clamp_low_b", n, clamp, "vss", "vss", "gn"),
     ]
 
     # each input behind its series resistor and a clamp to either rail; the reference sees the filter's impedance
@@ -106,12 +120,7 @@ def describe_comp(kit):
         Capacitor("c_trim_a", mim, trim["width"], trim["length"], trim["a_units"], "xa", "vss"),
         Capacitor("c_trim_b", mim, trim["width"], trim["length"], trim["b_units"], "xb", "vss"),
     ]
-    diodes = [
-        Diode("d_low_a", low, clamp["width"], clamp["length"], "vss", "gp"),
-        Diode("d_high_a", high, clamp["width"], clamp["length"], "gp", "vdd"),
-        Diode("d_low_b", low, clamp["width"], clamp["length"], "vss", "gn"),
-        Diode("d_high_b", high, clamp["width"], clamp["length"], "gn", "vdd"),
-    ]
+    diodes = []
     groups = [
         Group("pair_p", ("mp_in_a", "mp_in_b"), "cs", kind="common_centroid"),
         Group("gate_n", ("mn_gate_a", "mn_gate_b"), "vss", kind="interdigitated"),
@@ -119,13 +128,14 @@ def describe_comp(kit):
         Group("latch_p", ("mp_latch_a", "mp_latch_b"), "vdd", kind="interdigitated"),
     ]
     clusters = [
-        Cluster("misc_p", ("mp_tail", "mp_pre_a", "mp_pre_b", "mp_clk", "mp_stop_clk", "mp_stop_a", "mp_stop_b",
-                           "mp_set", "mp_set_hold", "mp_clear", "mp_clear_hold", "mp_out"), "vdd"),
-        Cluster("misc_n", ("mn_reset_a", "mn_reset_b", "mn_clk", "mn_stop_clk", "mn_stop_a", "mn_stop_b", "mn_set",
-                           "mn_set_hold", "mn_clear", "mn_clear_hold", "mn_out"), "vss"),
+        Cluster("misc_p", ("mp_tail", "mp_pre_a", "mp_pre_b", "mp_buffer_a", "mp_buffer_b", "mp_clk", "mp_go_a",
+                           "mp_go_b", "mp_stop_clk", "mp_stop_go", "mp_set", "mp_set_hold", "mp_clear",
+                           "mp_clear_hold", "mp_out"), "vdd"),
+        Cluster("misc_n", ("mn_clamp_high_a", "mn_clamp_low_a", "mn_clamp_high_b", "mn_clamp_low_b", "mn_reset_a",
+                           "mn_reset_b", "mn_buffer_a", "mn_buffer_b", "mn_clk", "mn_go_a", "mn_go_b", "mn_stop_clk",
+                           "mn_stop_go", "mn_set", "mn_set_hold", "mn_clear", "mn_clear_hold", "mn_out"), "vss"),
     ]
-    floorplan = ("c_replica", "r_replica", "r_series_b", "d_low_b", "d_high_b", "pair_p", "d_high_a", "d_low_a",
-                 "r_series_a", "c_trim_a", "c_trim_b", "gate_n", "latch_n", "latch_p", "misc_n", "misc_p")
+    floorplan = ("c_replica", "r_replica", "r_series_b", "pair_p", "r_series_a", "c_trim_a", "c_trim_b", "gate_n", "latch_n", "latch_p", "misc_n", "misc_p")
 
     # the 20 MOhm inputs and the integration nodes take kickback from any neighbour
     quiet = ("inp", "ref", "gp", "gn", "xa", "xb")
