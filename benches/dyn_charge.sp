@@ -7,8 +7,7 @@ Vclk clk 0 pulse(0 {vdd} 2u 20n 20n 6.23u 12.5u)
 
 * the filter's impedance, as in dyn_offset
 Vtrial trial 0 -0.01
-Rfilter trial inp 20meg
-Cfilter inp 0 5p
+Xfilter trial inp 0 filter_impedance
 
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 .option method=gear

@@ -6,10 +6,9 @@ Vvdd vdd 0 {vdd}
 Vhalf half 0 {vdd/2}
 Vclk clk 0 pulse(0 {vdd} 50n 20n 20n 6.23u 12.5u)
 
-* the filter's impedance, as the reference's replica inside the cell
+* the filter's impedance, drawn from the kit's resistor and capacitor as the reference's replica is
 Vtrial trial 0 0
-Rfilter trial inp 20meg
-Cfilter inp 0 5p
+Xfilter trial inp 0 filter_impedance
 
 * d_pk starts low, so that only a decision below the trip point moves it
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}

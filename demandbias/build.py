@@ -1,5 +1,6 @@
 """Build every view of each kit's tile from the block descriptions."""
 
+import copy
 import json
 from pathlib import Path
 
@@ -28,6 +29,19 @@ def intent(block, kit):
     return {"cell": block.name, "kit": kit.name, "groups": groups}
 
 
+def filter_impedance(kit):
+    """The filter's impedance for the comparator benches, drawn from the kit's own resistor and capacitor as the
+    comparator's replica is, so that both follow the same corner."""
+    replica = peak.describe_comp(kit)
+    resistor = copy.deepcopy(next(item for item in replica.resistors if item.name == "r_replica"))
+    capacitor = copy.deepcopy(next(item for item in replica.capacitors if item.name == "c_replica"))
+    resistor.name, resistor.a, resistor.b, resistor.body = "r_filter", "source", "node", "ground"
+    capacitor.name, capacitor.top, capacitor.bottom = "c_filter", "node", "ground"
+    lines = [".subckt filter_impedance source node ground", *netlist.resistor_cards(replica, kit, resistor),
+             *netlist.capacitor_cards(kit, capacitor), ".ends filter_impedance"]
+    return "\n".join(lines) + "\n"
+
+
 def bench_params(kit):
     bench = bias.BENCH[kit.name]
     lines = [f"* Bench parameters of the {kit.name} tile, written by python -m demandbias build; do not edit"]
@@ -35,7 +49,7 @@ def bench_params(kit):
         lines.append(f".param v_{name}_load={bench['loads'][name]}")
     lines.append(f".param pg_start_drop={bench['pg_drop']} nb_start={bench['nb']}")
     lines.append(f".param control_rating={kit.ratings['control']} power_rating={kit.ratings['power']}")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + filter_impedance(kit)
 
 
 def build(kit_name, out="build"):
