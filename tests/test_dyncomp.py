@@ -5,7 +5,7 @@ import pytest
 
 from demandbias import netlist
 from demandbias.circuits import peak
-from demandbias.circuits.description import DescriptionError
+from demandbias.circuits.description import DescriptionError, Diode
 
 
 def garble(kit, change):
@@ -42,15 +42,13 @@ def test_replica_matches_the_filter(kit):
 
 def test_sky130_diode_takes_um_units(sky130):
     # the kit's junction models scale area and perimeter as um2 and um, so a 1 um square is area=1 pj=4
-    block = garble(sky130, lambda block: [setattr(diode, "width", 1000) or setattr(diode, "length", 1000)
-                                          for diode in block.diodes])
-    line = netlist.diode_cards(sky130, block.diodes[0])[0]
-    assert line.endswith("area=1 pj=4")
+    diode = Diode("d_low", sky130.part("clamp_low"), 1000, 1000, "vss", "gp")
+    assert netlist.diode_cards(sky130, diode) == ["Dd_low vss gp sky130_fd_pr__diode_pw2nd_05v5 area=1 pj=4"]
 
 
 def test_sg13g2_diode_is_a_subcircuit_with_its_size(sg13g2):
-    line = cards(sg13g2, "Xd_low_a")[0]
-    assert re.fullmatch(r"Xd_low_a vss gp dantenna w=[0-9.]+u l=[0-9.]+u", line)
+    diode = Diode("d_low", sg13g2.part("clamp_low"), 780, 780, "vss", "gp")
+    assert netlist.diode_cards(sg13g2, diode) == ["Xd_low vss gp dantenna w=0.78u l=0.78u"]
 
 
 def test_unknown_capacitor_role_is_refused(kit):
@@ -67,11 +65,12 @@ def test_capacitor_without_a_positive_size_is_refused(kit, field, value):
 
 
 def test_unknown_diode_role_and_empty_diode_are_refused(kit):
-    block = garble(kit, lambda block: setattr(block.diodes[0], "role", "nokit_diode"))
-    with pytest.raises(DescriptionError, match="diode d_low_a has role 'nokit_diode'"):
+    diode = Diode("d_low", "nokit_diode", 780, 780, "vss", "gp")
+    block = garble(kit, lambda block: (block.diodes.append(diode), setattr(block, "floorplan", block.floorplan + ("d_low",))))
+    with pytest.raises(DescriptionError, match="diode d_low has role 'nokit_diode'"):
         block.validate(kit)
-    block = garble(kit, lambda block: setattr(block.diodes[1], "width", 0))
-    with pytest.raises(DescriptionError, match="diode d_high_a has width 0 and length [0-9]+; both must be whole nm above zero"):
+    diode.role, diode.width = kit.part("clamp_low"), 0
+    with pytest.raises(DescriptionError, match="diode d_low has width 0 and length 780; both must be whole nm above zero"):
         block.validate(kit)
 
 

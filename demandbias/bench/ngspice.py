@@ -15,7 +15,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-SG13G2_LIBRARIES = {"tt": ("mos_tt", "res_typ"), "tt_mm": ("mos_tt_mismatch", "res_typ_mismatch")}
+SG13G2_LIBRARIES = {"tt": ("mos_tt", "res_typ", "cap_typ"), "tt_mm": ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch")}
 SG13G2_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 
 
@@ -40,9 +40,9 @@ def models(kit, corner="tt"):
     if corner not in SG13G2_LIBRARIES:
         raise SpiceError(f"no corner {corner!r} is set up for kit {kit.name}")
     folder = root / "libs.tech/ngspice/models"
-    mos, res = SG13G2_LIBRARIES[corner]
+    mos, res, cap = SG13G2_LIBRARIES[corner]
     lines = [f".lib {folder / 'cornerMOSlv.lib'} {mos}", f".lib {folder / 'cornerMOShv.lib'} {mos}",
-             f".lib {folder / 'cornerRES.lib'} {res}"]
+             f".lib {folder / 'cornerRES.lib'} {res}", f".lib {folder / 'cornerCAP.lib'} {cap}"]
     return "\n".join(lines) + "\n"
 
 
