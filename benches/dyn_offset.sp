@@ -22,12 +22,12 @@ let high = 0.02
 
 * the bracket's ends must decide either way, or the trip point lies outside it
 alter vtrial dc = low
-tran 10n 0.9u
+tran 10n 4u
 let result = v(d_pk)[length(time) - 1] - v(half)[0]
 set below = "$&result"
 destroy all
 alter vtrial dc = high
-tran 10n 0.9u
+tran 10n 4u
 let result = v(d_pk)[length(time) - 1] - v(half)[0]
 set above = "$&result"
 destroy all
@@ -45,10 +45,16 @@ let step = 0
 while step < 9
   let trial = (low + high) / 2
   alter vtrial dc = trial
-  tran 10n 0.9u
+  tran 10n 4u
   let result = v(d_pk)[length(time) - 1] - v(half)[0]
   set decided = "$&result"
+  let result = v(xdut.na)[length(time) - 1] + v(xdut.nb)[length(time) - 1] - v(half)[0]
+  set finished = "$&result"
   destroy all
+  if $finished < 0
+    echo "error: the comparator has not decided by the end of the transient"
+    quit 1
+  end
   if $decided > 0
     let low = trial
   else

@@ -18,7 +18,7 @@ SIZES = {
         "series": {"width": 350, "length": 10000, "segments": 1},
         "replica_r": {"width": 350, "length": 125000, "segments": 28},
         "replica_c": {"width": 25000, "length": 25000, "units": 4},
-        "trim": {"width": 2000, "length": 2000, "a_units": 13, "b_units": 14},
+        "trim": {"width": 2000, "length": 2000, "a_units": 13, "b_units": 19},
         "clamp": {"width": 1000, "length": 500},
     },
     "sg13g2": {

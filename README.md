@@ -38,15 +38,15 @@ CI runs `.ci/run`. It installs make, patch and rsync from Debian where they are 
 | Folder | Contents | State |
 |---|---|---|
 | demandbias/kits | Layer maps, recognition layers and rule values of each kit, and the roles that the primitives draw with | SKY130 and SG13G2 |
-| demandbias/layout | Layout primitives (unit-finger mirror, interdigitated pair, common-centroid quad, clusters, guard ring, resistor string), the channel router with its quiet nets and bridge columns between rows, and composite cells | In use |
-| demandbias/circuits | One module per block, and the tile floorplan | sice_bias, sice_rcdcomp, sice_rcd and sice_tile on both kits, the other blocks planned |
+| demandbias/layout | Layout primitives (unit-finger mirror, interdigitated pair, common-centroid quad, clusters, guard ring, resistor string, MIM capacitor array, junction diode), the channel router with its quiet nets and bridge columns between rows, and composite cells | In use |
+| demandbias/circuits | One module per block, and the tile floorplan | sice_bias, sice_rcdcomp, sice_rcd and sice_tile on both kits, and the peak detector's comparator sice_dyncomp as a cell of its own; the other blocks planned |
 | demandbias/bench | Post scripts of the benches and the plain ngspice runner of the hand checks | In use |
 | demandbias/pex.py, demandbias/klayout_lvs.py | klayout-pex extraction of the SG13G2 cells, and the SG13G2 kit's KLayout LVS deck | In use |
-| demandbias/captotal.py, signoff/magic_sg13g2.toml | klayout-pex's total capacitance of each SG13G2 cell beside Magic's, from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR` | In use |
+| demandbias/captotal.py, signoff/magic_sg13g2.toml | klayout-pex's total capacitance of each SG13G2 cell beside Magic's, from `signoff extract signoff/magic_sg13g2.toml CELL --to DIR`, and beside Magic's without its floating nodes and with its coupling halved | In use |
 | demandbias/budget.py, doc/rcd_trip_points.csv | The detector's trip-point budget: current left in L_S at the earliest and latest trip, and the R_sense range, from each corner's measured trip points (`python -m demandbias.budget doc/rcd_trip_points.csv --kit KIT --v-out V --vmax V`) | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
-| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, and rcd_offset, rcd_delay, rcd_ramp and rcd_stress on the detector, with benches/settings.sp, which the DC sweeps source to leave signoff's hsa setting; the others planned |
+| benches | ngspice decks, one set for both kits | iq on the tile, bias, drift and startup on the bias block, rcd_offset, rcd_delay, rcd_ramp and rcd_stress on the detector, and dyn_offset, dyn_stress and dyn_charge on the peak detector's comparator, with benches/settings.sp, which the DC sweeps source to leave signoff's hsa setting; the others planned |
 | signoff | Sign-off configurations, the locked limits and the open items | In use |
 | doc | Design notes and the design review | In use |
 | tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |
