@@ -14,7 +14,9 @@ Xfilter trial inp 0 filter_impedance
 .nodeset v(xdut.q)=0 v(xdut.qb)={vdd}
 
 * Trapezoidal steps of 10 ns moved the trip by 0.2 mV against 1 ns; Gear at 10 ns agrees with 1 ns within 0.02 mV.
-.option method=gear
+* The gates' MIM capacitors sit behind the kit's 55 mOhm plate resistance, and at the default abstol two of
+* 120 SG13G2 runs stopped with the time step too small on gn; 1e-14 A lets them through.
+.option method=gear abstol=1e-14
 
 .control
 let low = -0.02

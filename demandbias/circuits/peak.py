@@ -18,8 +18,9 @@ SIZES = {
         "series": {"width": 350, "length": 10000, "segments": 1},
         "replica_r": {"width": 350, "length": 125000, "segments": 28},
         "replica_c": {"width": 25000, "length": 25000, "units": 4},
-        "trim": {"width": 2000, "length": 2000, "a_units": 13, "b_units": 19},
+        "trim": {"width": 2000, "length": 2000, "a_units": 13, "b_units": 18},
         "clamp": {"width": 1000, "length": 500},
+        "gate_c": {"width": 17000, "length": 17000, "units": 1},
     },
     "sg13g2": {
         "pair": {"width": 4000, "length": 2000, "fingers": 4},
@@ -30,11 +31,12 @@ SIZES = {
         "latch_p": {"width": 1000, "length": 500, "fingers": 2},
         "precharge": {"width": 300, "length": 130},
         "logic": {"p_width": 300, "n_width": 300, "length": 130},
-        "series": {"width": 500, "length": 36000, "segments": 1},
-        "replica_r": {"width": 500, "length": 147000, "segments": 50},
+        "series": {"width": 500, "length": 4000, "segments": 1},
+        "replica_r": {"width": 500, "length": 367500, "segments": 20},
         "replica_c": {"width": 29000, "length": 29000, "units": 4},
-        "trim": {"width": 2000, "length": 2000, "a_units": 1, "b_units": 2},
+        "trim": {"width": 1600, "length": 1600, "a_units": 11, "b_units": 32},
         "clamp": {"width": 780, "length": 780},
+        "gate_c": {"width": 20000, "length": 20000, "units": 1},
     },
 }
 
@@ -116,6 +118,12 @@ def describe_comp(kit):
     capacitors = [
         Capacitor("c_replica", mim, replica_c["width"], replica_c["length"], replica_c["units"], "ref", "vss"),
 
+        # the gates' own capacitors take the kick of each clock edge, so that little of it passes the series
+        # resistors, whose mismatch would turn it into offset
+        *([Capacitor("c_gate_a", mim, sizes["gate_c"]["width"], sizes["gate_c"]["length"], sizes["gate_c"]["units"], "gp", "vss"),
+           Capacitor("c_gate_b", mim, sizes["gate_c"]["width"], sizes["gate_c"]["length"], sizes["gate_c"]["units"], "gn", "vss")]
+          if "gate_c" in sizes else []),
+
         # the larger load on xb sets the designed trip point above ground
         Capacitor("c_trim_a", mim, trim["width"], trim["length"], trim["a_units"], "xa", "vss"),
         Capacitor("c_trim_b", mim, trim["width"], trim["length"], trim["b_units"], "xb", "vss"),
@@ -135,7 +143,9 @@ def describe_comp(kit):
                            "mn_reset_b", "mn_buffer_a", "mn_buffer_b", "mn_clk", "mn_go_a", "mn_go_b", "mn_stop_clk",
                            "mn_stop_go", "mn_set", "mn_set_hold", "mn_clear", "mn_clear_hold", "mn_out"), "vss"),
     ]
-    floorplan = ("c_replica", "r_replica", "r_series_b", "pair_p", "r_series_a", "c_trim_a", "c_trim_b", "gate_n", "latch_n", "latch_p", "misc_n", "misc_p")
+    gate_caps = ("c_gate_b", "c_gate_a") if "gate_c" in sizes else ("", "")
+    floorplan = tuple(name for name in ("c_replica", "r_replica", "r_series_b", gate_caps[0], "pair_p", gate_caps[1], "r_series_a",
+                                        "c_trim_a", "c_trim_b", "gate_n", "latch_n", "latch_p", "misc_n", "misc_p") if name)
 
     # the 20 MOhm inputs and the integration nodes take kickback from any neighbour
     quiet = ("inp", "ref", "gp", "gn", "xa", "xb")
