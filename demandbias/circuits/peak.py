@@ -1,6 +1,6 @@
 """sice_dyncomp: the peak detector's clocked comparator, a PMOS-input double-tail latch with a replica reference."""
 
-from .description import Block, Capacitor, Cluster, Device, Diode, Group, Resistor
+from .description import Block, Capacitor, Cluster, Device, Group, Resistor
 
 COMP_PORTS = ("vdd", "vss", "inp", "clk", "d_pk")
 
@@ -45,7 +45,6 @@ def describe_comp(kit):
     sizes = SIZES[kit.name]
     p, n = kit.part("control_p"), kit.part("control_n")
     poly, mim = kit.part("high_value_resistor"), kit.part("capacitor")
-    low, high = kit.part("clamp_low"), kit.part("clamp_high")
     pair, tail, reset, gate = sizes["pair"], sizes["tail"], sizes["reset"], sizes["gate"]
     latch_n, latch_p, precharge, logic = sizes["latch_n"], sizes["latch_p"], sizes["precharge"], sizes["logic"]
     series, replica_r, replica_c, trim, clamp = (sizes[key] for key in ("series", "replica_r", "replica_c", "trim", "clamp"))
@@ -109,7 +108,7 @@ def describe_comp(kit):
         mos("mn_clamp_low_b", n, clamp, "vss", "vss", "gn"),
     ]
 
-    # each input behind its series resistor and a clamp to either rail; the reference sees the filter's impedance
+    # each input behind its series resistor; the reference sees the filter's impedance
     resistors = [
         Resistor("r_series_a", poly, series["width"], series["length"], series["segments"], "inp", "gp"),
         Resistor("r_series_b", poly, series["width"], series["length"], series["segments"], "ref", "gn"),
@@ -128,7 +127,6 @@ def describe_comp(kit):
         Capacitor("c_trim_a", mim, trim["width"], trim["length"], trim["a_units"], "xa", "vss"),
         Capacitor("c_trim_b", mim, trim["width"], trim["length"], trim["b_units"], "xb", "vss"),
     ]
-    diodes = []
     groups = [
         Group("pair_p", ("mp_in_a", "mp_in_b"), "cs", kind="common_centroid"),
         Group("gate_n", ("mn_gate_a", "mn_gate_b"), "vss", kind="interdigitated"),
@@ -150,4 +148,4 @@ def describe_comp(kit):
     # the 20 MOhm inputs and the integration nodes take kickback from any neighbour
     quiet = ("inp", "ref", "gp", "gn", "xa", "xb")
     return Block("sice_dyncomp", COMP_PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan,
-                 quiet=quiet, capacitors=capacitors, diodes=diodes).validate(kit)
+                 quiet=quiet, capacitors=capacitors).validate(kit)
