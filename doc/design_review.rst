@@ -50,7 +50,7 @@ The table below keeps each finding with its fix and the test or run that covers 
      - Medium
      - The comparator gates are kept within the rating of the control devices, by a tighter clamp or by a series resistor with a second clamp. A new binding row, stress, limits the largest oxide voltage on the power devices and on both comparators' inputs to 100% of the rating.
      - The stress row at the three corners.
-     - The detector's input gates are held to the project's row rcd_stress, at most 77% of the rating on SKY130 and 72% on SG13G2 after extraction (design note of the reverse-current detector). The peak detector and system bench are not built yet. Open as spec:stress.
+     - The detector's input gates are held to the project's row rcd_stress, at most 77% of the rating on SKY130 and 72% on SG13G2 after extraction (design note of the reverse-current detector). The peak detector's comparator keeps its gates behind its own series resistors and NMOS clamps, and the project's row dyn_stress reads at most 70.4% on SKY130 and 70.7% on SG13G2 after extraction (design note of the peak detector). The filter and the system bench are not built yet. Open as spec:stress.
    * - 7
      - After a harvest, V_RECT cannot follow V_PZ below the threshold of the PMOS in the passive negative voltage converter (section III.B), so it decays slowly. The filter output then sits at -12 to -58 mV for about 2 ms. After a flip it recovers in 0.5 to 0.7 ms, and after reset nothing is blanked at all. A blanking time sized from the filter's time constant lets d_pk fire near V_PZ = 0. That wastes a flip, costs 28% of the output power and disturbs gamma.
      - Medium
@@ -146,7 +146,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - Medium
      - The clock runs for the first 300 us after every pulse and then stops until blanking ends.
      - The stress row, taken over the input gates of both comparators.
-     - State machine, peak detector and system bench, not built yet. Open as brief:case:clock_after_pulse.
+     - The comparator's row dyn_stress drives its input onto both clamp levels with the clock running, at most 70.7% after extraction (design note of the peak detector). The state machine's clock after each pulse and the system bench are not built yet. Open as brief:case:clock_after_pulse.
    * - 20
      - The two system faults reran the benches of their rows at all three corners. That costs 12 CPU minutes per fault and kit, 48 minutes in all, which the budget did not hold, and it brought CI to about 80 minutes on two cores.
      - High
@@ -177,19 +177,19 @@ Cases 22 to 26 came from a reading of the peak detector's and power stage's plan
      - High
      - The input pair is fed from a current-limited tail that keeps its common source about one threshold above the input, and the decision ends the evaluation. The series resistor and the second clamp belong to sice_dyncomp.
      - The project row dyn_stress with the input on either clamp at three corners. The locked stress row in the system bench.
-     - Dynamic comparator, not built yet. Open as brief:case:dyn_input_oxide.
+     - sice_dyncomp's tail stops at the decision, and its common source rises to at most 1.2 V on SKY130 and 0.5 V on SG13G2 with the input on either clamp. dyn_stress reads 62.8 to 70.4% on SKY130 and 67.8 to 70.7% on SG13G2 after extraction (design note of the peak detector). The locked stress row needs the system bench. Open as brief:case:dyn_input_oxide.
    * - 23
      - The filter crosses zero tau = 100 us after each extremum, and in operation the extremum's AC amplitude is V_hat / 2. A lateness bound of 185 us left the first SG13G2 extremum only about 1.35 mV of late offset, and a 10 mV offset there is 651 us late and costs 5.9% of V_hat. A bench that drove plus and minus V_hat doubled the slope and hid this.
      - High
      - The project row peak_lag drives the piezo from V_PZ = 0 with the kit's I_PZ, so the first extremum has its real curvature. Its bound is 265 us, where cos(omega t) is 0.98 and 1% of V_hat is lost. The comparator's mean trip point is placed early by about tau times the slope. A run outside CI puts the mean and 3-sigma offset in series.
      - The project row peak_lag at three corners, and the run outside CI with the offset in series.
-     - Peak detector, not built yet. Open as brief:case:first_peak_lag.
+     - The comparator's trip point is set early with trim capacitors on the extracted cells. Its mean is +0.9, +3.1 and -2.5 mV on SKY130 and +2.0, +3.8 and +0.3 mV on SG13G2 at tt, ss_hot and ff_cold, so SKY130 fires late at ff_cold (design note of the peak detector). peak_lag and the run with the offset in series are not built. Open as brief:case:first_peak_lag.
    * - 24
      - Every decision kicks charge into the 20 MOhm filter node. In a stand-in, a node held at 30 mV settled at 24 mV after 94 clock periods, so a bisection of transients shorter than 5 tau (0.5 ms) misreads the trip point by about 6 mV. A settled bisection through the filter costs about 35 CPU s a sample, or 70 CPU minutes a kit.
      - High
      - The reference input sees a replica of the filter's impedance, so that kickback is common-mode, and the bench drives both inputs through their impedances. A short bisection counts only where a long settled run of the same seed agrees within 1 mV, which is checked at one seed. Its cost gets its own line in the budget.
      - The block's test comparing the short bisection with a settled run. The CI time of each step.
-     - Dynamic comparator, not built yet. Open as brief:case:kickback_replica.
+     - The replica is drawn in sice_dyncomp, and the benches drive inp through the same kit resistor and capacitor. On the extracted cells a settled 600 us run at seed 7 still disagrees with the short bisection by more than 1 mV, because each decision pumps both inputs negative and their difference towards the winning side (design note of the peak detector). tests/test_dyn_offset_bench.py lists both agreement checks as misses. Open as brief:case:kickback_replica.
    * - 25
      - A transmission gate is weakest in mid-swing, not near ground. At ss_hot a stand-in read 16 times its near-ground resistance at 1.35 V on SG13G2 (4.4 times at 3.25 V on SKY130). Gates sized to 17.6 Ohm near ground gave gamma 0.746 on SG13G2, under the 0.75 limit. The planned second method, the loop resistance from gamma set against the DC figure within a factor of 2, read 49 Ohm against 17.6 Ohm on a correct circuit.
      - High

@@ -74,8 +74,8 @@ def settled(kit, netlist, folder, level_mv):
 SETTLED_MISS = ("on both extracted cells each decision pumps inp and ref negative, by about -2.6 mV over 600 us on "
                 "SG13G2 at seed 7, and their difference by -1.7 mV towards the side that wins, so 1 mV above the "
                 "bisection's trip point d_pk is still high at the end (2026-12-21, trims set after extraction)")
-RAMP_MISS = ("the same pumping moves the ramp's crossing away from the bisection's trip point: 9.67 against 1.68 mV "
-             "on SG13G2 at seed 7 (2026-12-21)")
+RAMP_MISS = ("the same pumping moves the ramp's crossing away from the bisection's trip point: 3.99 against 1.68 mV "
+             "on SG13G2 at seed 7 with a 5 mV/ms ramp read at the trial source (2026-12-21)")
 
 
 @pytest.mark.xfail(reason=SETTLED_MISS, strict=False)
@@ -88,12 +88,12 @@ def test_bisection_agrees_with_settled_runs(kit, netlist, trip, tmp_path):
 
 @pytest.mark.xfail(reason=RAMP_MISS, strict=False)
 def test_trip_point_agrees_with_a_slow_ramp(kit, netlist, trip, tmp_path):
-    # 5 mV/ms through the filter's impedance. The trial source is read when d_pk falls, less the filter's lag of tau
-    # times the slope (0.5 mV); the node itself carries each clock edge's kick just then.
+    # 10 mV/ms through the filter's impedance. The trial source is read when d_pk falls, less the filter's lag of tau
+    # times the slope (1 mV); the node itself carries each clock edge's kick just then.
     start, stop = trip / 1000 - 0.005, trip / 1000 + 0.005
-    ramp = f"Vtrial trial 0 pwl(0 {start} 100u {start} 2.1m {stop})\n"
-    control = ("tran 10n 2.1m\nmeas tran crossing when v(d_pk)={0} fall=1 from=100u\n"
-               "meas tran found find v(trial) at=crossing\nlet level_mv = 1e3 * found - 0.5\n"
+    ramp = f"Vtrial trial 0 pwl(0 {start} 100u {start} 1.1m {stop})\n"
+    control = ("tran 20n 1.1m\nmeas tran crossing when v(d_pk)={0} fall=1 from=100u\n"
+               "meas tran found find v(trial) at=crossing\nlet level_mv = 1e3 * found - 1.0\n"
                "echo \"level_mv = $&level_mv\"\n").format(kit.supplies["vdd"] / 2)
     text = ngspice.run(bench(kit, netlist, control=control, trial=ramp), tmp_path / "ramp", timeout=1800, kit=kit)
     level = ngspice.values(text, ["level_mv"])["level_mv"]

@@ -15,7 +15,7 @@ The decision ends the evaluation. The tail's gate is not (clk and not (na or nb)
 The inputs are protected and balanced:
 
 - Each gate sits behind a short high-value poly resistor (r_series_a from inp to gp, r_series_b from ref to gn) with an NMOS second clamp on the gate side, one diode-connected towards ground and one with its gate at ground, so the gate stays within about one threshold of ground. In sice_peak the filter's own diode clamps hold inp near -0.85 V and vdd + 0.85 V during a flip or a harvest, and the series resistor and second clamp keep the gate inside the control devices' rating. We first drew the kit's junction diodes as these clamps, but ngspice stopped with "timestep too small" as soon as a diode was forward biased by more than about 0.1 V (a lone sky130_fd_pr__diode_pw2nd_05v5 behind 200 kOhm showed it, as did dantenna), so the clamps are NMOS. The diode primitive stays for the filter's own clamps.
-- Each gate also carries a MIM capacitor to ground (c_gate_a, c_gate_b, about 0.6 pF). Every clock edge kicks the gates through the pair's gate capacitance as cs jumps. Without the capacitors most of that charge flows through the series resistors, and their mismatch turns it into offset. On SG13G2 a 0.6 pF gate capacitor took the spread at tt from 1.42 to 1.17 mV on the schematic and the ff_hot_low trip point from 13 to 5 mV.
+- Each gate also carries a MIM capacitor to ground (c_gate_a, c_gate_b, about 0.6 pF). Every clock edge kicks the gates through the pair's gate capacitance as cs jumps. Without the capacitors most of that charge flows through the series resistors, and their mismatch turns it into offset. In a scratch run on the SG13G2 schematic, with 36 um series resistors and 0.3/10 clamps, a 0.6 pF gate capacitor took the spread at tt from 1.42 to 1.17 mV over 20 seeds and the ff_hot_low trip point from 13 to 5 mV.
 - The reference input ref sees a replica of the filter's impedance, r_replica (20 MOhm of high-value poly) and c_replica (5 pF of MIM) to ground, so that each decision's kickback moves inp and ref alike (case 24).
 - The designed trip point comes from the trim capacitors on xa and xb. c_trim_b has one MIM unit more than c_trim_a, so xb rises more slowly, and gp must sit a few millivolts above gn before both sides charge equally. The trip point is early by about tau times the filter output's slope at the first extremum (case 23).
 
@@ -67,3 +67,76 @@ We therefore set the trim on the extracted netlists, with signoff sim at the thr
 Trip points in mV. The coupling's share changes with the corner, so no trim centres all three. On SKY130 the spread between ss_hot and ff_cold is 5.5 mV, and 13 and 18 units put the middle of the three corners near +0.4 mV, which leaves about 2 mV on either side of the offset row. The designed early trip of +3.6 mV is then reached only at ss_hot, and at ff_cold the comparator fires about 2.4 mV late. On SG13G2 the spread is 3.6 mV and the designed +1.9 mV holds at tt.
 
 A layout whose xa and xb routes see the same neighbours would need no such trim. That is the next step for this cell (see Open points).
+
+## Benches
+
+| Bench | What it does | Figure |
+|---|---|---|
+| benches/dyn_offset.sp | A bisection of short transients in one run. Each trial starts from an operating point with inp settled at the trial level through the filter's impedance, lets one clock edge decide, and reads d_pk 4 us later. The bracket is -20 to +20 mV, and both ends must decide either way. Nine halvings leave 0.08 mV. A trial whose comparator has not decided fails the run. | offset_mv, the trial level at which d_pk turns, the designed offset included |
+| benches/dyn_stress.sp | inp driven straight to -0.85 V and then to vdd + 0.85 V, three clock periods each, with the clock running | stress_pct, the largest voltage from either gate to cs, to its drain or to ground over the 1.95 V (SKY130) or 1.65 V (SG13G2) rating |
+| benches/dyn_charge.sp | Three clock periods at 80 kHz with inp 10 mV below ground | charge_fc, the supply charge per decision |
+
+The benches drive inp through `filter_impedance`, a subcircuit that the build writes into each kit's bench parameters from the same resistor and capacitor as the replica. An ideal 5 pF in its place moved the SKY130 trip point by up to 1.5 mV against the replica's MIM at the capacitor corners, because each decision kicks both inputs by 14 to 20 mV.
+
+dyn_stress drives inp from a stiff source rather than through 20 MOhm. In sice_peak the filter's diode clamps hold the node, and a stiff source puts the most current through the series resistor into the second clamp.
+
+## Results
+
+After extraction (Magic on SKY130, klayout-pex on SG13G2), with the trims as drawn. The offset rows are 40 fixed-seed samples a corner from `signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner tt,ss_hot,ff_cold --samples 40` on commit 93c3f0b, 2026-12-21; mean, sigma and mean plus and minus 3 sigma are in mV.
+
+| Row | Corner | SKY130 | SG13G2 | Limit |
+|---|---|---|---|---|
+| dyn_offset | tt | +0.87, 1.58, -3.89 to +5.62 | +1.98, 0.78, -0.36 to +4.32 | within -10 and +10 |
+| dyn_offset | ss_hot | +3.11, 1.64, -1.79 to +8.02 | +3.83, 1.05, +0.66 to +6.99 | within -10 and +10 |
+| dyn_offset | ff_cold | -2.53, 1.57, -7.24 to +2.18 | +0.28, 0.75, -1.96 to +2.52 | within -10 and +10 |
+| dyn_stress | tt | 67.0% | 68.9% | at most 100% |
+| dyn_stress | ss_hot | 62.8% | 70.7% | at most 100% |
+| dyn_stress | ff_cold | 70.4% | 67.8% | at most 100% |
+| charge per decision | tt, ss_hot, ff_cold | 2301, 2066, 2553 fC | 2538, 2355, 2808 fC | printed |
+
+The SG13G2 offset figures come from a run on the same commit without the bench's abstol setting, in which 2 of the 120 runs stopped with the time step too small on gn. The stress and charge figures are from `signoff sim ... dyn_stress dyn_charge` on the same tree.
+
+With the input on its low clamp the gate reaches -0.65 V on SKY130 and -0.62 V on SG13G2, and on its high clamp +1.03 V and +1.03 V. On SKY130 cs rises to at most 1.20 V (ff_cold), on SG13G2 to 0.51 V.
+
+The charge per decision after extraction is five times the schematic's (429 fC on SKY130 and 238 fC on SG13G2 at tt). At 80 kHz 2.3 pC is 184 nA while the clock runs, which the state machine limits to the first 300 us after each pulse and the time around each extremum. We have not yet traced which nets take the extracted share.
+
+## Hand checks
+
+tests/test_dyncomp_hand.py runs dyn_charge on the schematic at tt, measures the swing of every inner net over one clock period, and takes each moving net's capacitance from the imaginary part of its admittance at 1 MHz in reset. The inputs and the replica are left out, since the kick that moves them gives its charge back in reset. On the drawn sizes the supply charge is 428.5 fC against 371.3 fC from capacitance times swing on SKY130, and 237.9 against 155.4 fC on SG13G2, both inside the factor of 2 that the test allows.
+
+tests/test_captotal.py compares klayout-pex's capacitance of sice_dyncomp with Magic's. signoff's own pex check reads Magic's total, which counts each sidewall coupling twice and puts about 1000 fF on floating nodes of the replica's resistor string, so it finds klayout-pex's netlist under half of Magic's. Without those nodes and with Magic's coupling halved the two agree within 5% (signoff/pending holds the check as a tool row).
+
+## Kickback and the settled run
+
+The short bisection holds only where a long run of the same seed that has settled agrees with it within 1 mV (case 24). tests/test_dyn_offset_bench.py checks this at seed 7 and tt on the extracted cells. It runs 600 us with the clock going and the input held 1 mV below and 1 mV above the bisection's trip point, and a 5 mV/ms ramp. On both kits the run 1 mV above the trip point still ends with d_pk high, so both checks are listed as misses.
+
+With the clock stopped the inputs do not move over 600 us. With it running, on SG13G2 at trip + 1 mV, inp falls from +2.33 to -2.04 mV and ref from 0 to -2.64 mV, so their difference falls from 2.33 to 0.60 mV, below the trip point. inp is pumped about 1.7 times as hard as ref, which matches the wiring: gp couples 15.5 fF to xa and 23.5 fF to cs on SKY130, gn only 6.2 and 17.8 fF to xb and cs, and SG13G2 shows the same pattern. The same run with reltol=1e-4, trtol=1 and chgtol=1e-16 drifted alike, so the pumping is not the solver's charge error. Making the gate capacitors four times larger took the difference's fall from 1.7 to 1.3 mV, and taking out the diode-connected clamps changed little.
+
+On the schematic the same checks agree. On SG13G2 at seed 7 and tt the bisection read +0.66 mV, 510 us runs decided below at every edge 1 mV under it and above at every edge 1 mV over it, and a ramp with 10 ns steps crossed 0.05 mV from it. On SKY130, with an output latch that passes the decision on at clk's fall (a variant not drawn here) and tight tolerances, the bisection read +3.79 mV, the settled runs agreed and the ramp read +4.30 mV. Symmetric routes for xa, xb, gp and gn are therefore the fix to try first.
+
+## Sizing records
+
+The first SKY130 circuit used the kit's diodes as the second clamps and a NAND stop and output latch; ngspice stopped at the first decision. The records below are condensed from the designers' notes of 2026-12-21.
+
+| Step | Change | Result (schematic unless said) |
+|---|---|---|
+| 1 | NMOS clamps, pair 4 x (5/2), series 57 kOhm | one decision in 0.9 s instead of minutes; trip above +20 mV, because the NAND stop and latch loaded oa and ob unequally |
+| 2 | One inverter on each of oa and ob, NOR stop and NOR output latch, tail 0.42/12 | trip follows the trim as about 56 mV times one unit over the xa load |
+| 3 | SKY130 trim 13 and 14 units | +3.56, +2.86, +3.74 mV nominal; 40 samples, sigma 1.37 to 1.48 mV |
+| 4 | SG13G2 series resistors from 36 to 4 um | sigma from 2.65 to about 1.4 mV; the kick at gp and gn through mismatched series resistors set the spread |
+| 5 | Gate capacitors of 0.6 pF (SG13G2 scratch run, 36 um series resistors) | sigma 1.42 to 1.17 mV at tt over 20 seeds, ff_hot_low trip from 13 to 5 mV |
+| 6 | First extraction | trip -7.5 (tt) on SKY130 and -11 mV on SG13G2; ss_hot decisions took 1.3 us, past the 0.9 us trial, so trials now last 4 us |
+| 7 | Trims set on the extracted cells | the tables above |
+
+## Crossing corners
+
+Not run yet for dyn_offset and dyn_stress; brief:crossings in signoff/pending says so.
+
+## Open points
+
+- Kickback pumping: the settled run and the ramp disagree with the bisection by more than 1 mV on both extracted cells (case 24, listed misses in tests/test_dyn_offset_bench.py).
+- The trims compensate unequal wiring coupling of xa and xb, mostly to clk_b and oa. Routes that give xa and xb, and gp and gn, the same neighbours would make the trim a design value again and shrink the corner spread, which now puts SKY130's ff_cold trip 2.5 mV late.
+- The NMOS clamps leak at zero bias, so the gate sees only part of the filter level: 0.87 of it at tt and 0.72 at ss_hot on the SG13G2 schematic. The trip figures include this, but it lowers the filter's effective resistance, which peak_lag will show.
+- The charge per decision after extraction is about five times the schematic's, and its cause is not traced.
+- On SG13G2 the bench's 10 ns Gear steps read the schematic's trip point up to several mV off against 1 ns steps where the latch resolves slowly; a latch with 4 um gates agreed within 0.18 mV in a scratch run. The drawn cell keeps the 0.5 um latch, and the bench's step was not checked against 1 ns on the extracted cells.
+- The SKY130 offset runs take about 21 CPU s each, so the 120 of them take about 42 CPU minutes against the plan's line of 10 (see CI time).
