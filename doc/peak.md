@@ -112,7 +112,7 @@ The short bisection holds only where a long run of the same seed that has settle
 
 With the clock stopped the inputs do not move over 600 us. With it running, on SG13G2 at trip + 1 mV, inp falls from +2.33 to -2.04 mV and ref from 0 to -2.64 mV, so their difference falls from 2.33 to 0.60 mV, below the trip point. inp is pumped about 1.7 times as hard as ref, which matches the wiring: gp couples 15.5 fF to xa and 23.5 fF to cs on SKY130, gn only 6.2 and 17.8 fF to xb and cs, and SG13G2 shows the same pattern. The same run with reltol=1e-4, trtol=1 and chgtol=1e-16 drifted alike, so the pumping is not the solver's charge error. Making the gate capacitors four times larger took the difference's fall from 1.7 to 1.3 mV, and taking out the diode-connected clamps changed little.
 
-On the schematic the same checks agree. On SG13G2 at seed 7 and tt the bisection read +0.66 mV, 510 us runs decided below at every edge 1 mV under it and above at every edge 1 mV over it, and a ramp with 10 ns steps crossed 0.05 mV from it. On SKY130, with an output latch that passes the decision on at clk's fall (a variant not drawn here) and tight tolerances, the bisection read +3.79 mV, the settled runs agreed and the ramp read +4.30 mV. Symmetric routes for xa, xb, gp and gn are therefore the fix to try first.
+On schematics the same checks agree, though on sizes that are not drawn here. On SG13G2, with a 0.3/7 tail, latch gates of 4 um and 24 and 25 trim units, the bisection read +0.66 mV at seed 7 and tt, 600 us runs decided below at every edge 1 mV under it and above at every edge 1 mV over it, and a ramp with 10 ns steps crossed 0.05 mV from it. On SKY130, with an output latch that passes the decision on at clk's fall (a variant not drawn here) and tight tolerances, the bisection read +3.79 mV, the settled runs agreed and the ramp read +4.30 mV. Symmetric routes for xa, xb, gp and gn are therefore the fix to try first.
 
 ## Sizing records
 
