@@ -59,7 +59,7 @@ def test_unknown_capacitor_role_is_refused(kit):
 
 @pytest.mark.parametrize("field, value", [("units", 0), ("width", 0), ("length", -1000)])
 def test_capacitor_without_a_positive_size_is_refused(kit, field, value):
-    block = garble(kit, lambda block: setattr(block.capacitors[1], field, value))
+    block = garble(kit, lambda block: setattr(next(item for item in block.capacitors if item.name == "c_trim_a"), field, value))
     with pytest.raises(DescriptionError, match="capacitor c_trim_a needs at least one unit of positive size"):
         block.validate(kit)
 
