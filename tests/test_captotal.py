@@ -117,8 +117,9 @@ def test_adjusted_ratio_in_either_order(folders, capsys, cells):
     assert latch in output.out.splitlines()
 
 
-# sice_dyncomp on SG13G2: signoff's pex check reads Magic's total, which the 20 MOhm replica's floating bodies and
-# doubled coupling inflate, so this comparison stands in for it (signoff/pending)
+# sice_dyncomp on SG13G2: signoff's pex check holds klayout-pex's total against Magic's, which the 20 MOhm replica's
+# floating bodies and doubled coupling inflate to about twice, so that the check sits at its bound; the adjusted
+# totals must agree closely
 
 def test_dyncomp_extraction_agrees_with_magic_adjusted(tmp_path, capsys):
     root = Path(__file__).resolve().parents[1]

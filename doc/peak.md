@@ -104,7 +104,7 @@ The charge per decision after extraction is five times the schematic's (429 fC o
 
 tests/test_dyncomp_hand.py runs dyn_charge on the schematic at tt, measures the swing of every inner net over one clock period, and takes each moving net's capacitance from the imaginary part of its admittance at 1 MHz in reset. The inputs and the replica are left out, since the kick that moves them gives its charge back in reset. On the drawn sizes the supply charge is 428.5 fC against 371.3 fC from capacitance times swing on SKY130, and 237.9 against 155.4 fC on SG13G2, both inside the factor of 2 that the test allows.
 
-tests/test_captotal.py compares klayout-pex's capacitance of sice_dyncomp with Magic's. signoff's own pex check reads Magic's total, which counts each sidewall coupling twice and puts about 1000 fF on floating nodes of the replica's resistor string, so it finds klayout-pex's netlist under half of Magic's. Without those nodes and with Magic's coupling halved the two agree within 5% (signoff/pending holds the check as a tool row).
+tests/test_captotal.py compares klayout-pex's capacitance of sice_dyncomp with Magic's. signoff's own pex check reads Magic's total, which counts each sidewall coupling twice (oa to ob 337.1 against 170.0 fF) and puts charge on floating nodes of the replica's resistor string. On the drawn cell klayout-pex's 2908 fF is 0.52 of Magic's 5546 fF, just over the check's bound of one half; an earlier layout with the replica in 50 bars read 0.42 and failed it. Without the floating nodes and with Magic's coupling halved the two agree within 2% (2962 fF).
 
 ## Kickback and the settled run
 
