@@ -82,19 +82,19 @@ dyn_stress drives inp from a stiff source rather than through 20 MOhm. In sice_p
 
 ## Results
 
-After extraction (Magic on SKY130, klayout-pex on SG13G2), with the trims as drawn. The offset rows are 40 fixed-seed samples a corner from `signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner tt,ss_hot,ff_cold --samples 40` on commit 93c3f0b, 2026-12-21; mean, sigma and mean plus and minus 3 sigma are in mV.
+After extraction (Magic on SKY130, klayout-pex on SG13G2), with the trims as drawn. The offset rows are 40 fixed-seed samples a corner from `signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner tt,ss_hot,ff_cold --samples 40` with the trims of commit 93c3f0b, 2026-12-21; mean, sigma and mean plus and minus 3 sigma are in mV.
 
 | Row | Corner | SKY130 | SG13G2 | Limit |
 |---|---|---|---|---|
-| dyn_offset | tt | +0.87, 1.58, -3.89 to +5.62 | +1.98, 0.78, -0.36 to +4.32 | within -10 and +10 |
+| dyn_offset | tt | +0.87, 1.58, -3.89 to +5.62 | +2.02, 0.81, -0.42 to +4.46 | within -10 and +10 |
 | dyn_offset | ss_hot | +3.11, 1.64, -1.79 to +8.02 | +3.83, 1.05, +0.66 to +6.99 | within -10 and +10 |
-| dyn_offset | ff_cold | -2.53, 1.57, -7.24 to +2.18 | +0.28, 0.75, -1.96 to +2.52 | within -10 and +10 |
+| dyn_offset | ff_cold | -2.53, 1.57, -7.24 to +2.18 | +0.27, 0.75, -1.97 to +2.50 | within -10 and +10 |
 | dyn_stress | tt | 67.0% | 68.9% | at most 100% |
 | dyn_stress | ss_hot | 62.8% | 70.7% | at most 100% |
 | dyn_stress | ff_cold | 70.4% | 67.8% | at most 100% |
 | charge per decision | tt, ss_hot, ff_cold | 2301, 2066, 2553 fC | 2538, 2355, 2808 fC | printed |
 
-The SG13G2 offset figures come from a run on the same commit without the bench's abstol setting, in which 2 of the 120 runs stopped with the time step too small on gn. The stress and charge figures are from `signoff sim ... dyn_stress dyn_charge` on the same tree.
+Both kits' offset figures were run again with the bench as committed (commit 4a9c32b), which added abstol=1e-14 for SG13G2, and SKY130 read the same to the last digit. The stress and charge figures are from `signoff sim ... dyn_stress dyn_charge` on the same tree.
 
 With the input on its low clamp the gate reaches -0.65 V on SKY130 and -0.62 V on SG13G2, and on its high clamp +1.03 V and +1.03 V. On SKY130 cs rises to at most 1.20 V (ff_cold), on SG13G2 to 0.51 V.
 
@@ -130,7 +130,25 @@ The first SKY130 circuit used the kit's diodes as the second clamps and a NAND s
 
 ## Crossing corners
 
-Not run yet for dyn_offset and dyn_stress; brief:crossings in signoff/pending says so.
+The project's crossing corners were run once outside CI on the extracted cells, with 40 samples for dyn_offset, on the tree of commit 4a9c32b:
+
+```
+signoff sim signoff/sice_tile_KIT.toml dyn_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow
+signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40
+```
+
+| Row | Corner | SKY130 | SG13G2 |
+|---|---|---|---|
+| dyn_stress | ss_cold | 70.4% | 63.4% |
+| dyn_stress | ff_hot_low | 61.4% | 73.3% |
+| dyn_stress | ff_rhigh | 65.0% | 62.5% |
+| dyn_stress | ss_rlow | 69.2% | 78.3% |
+| dyn_offset | ss_cold | +1.24, 1.52, -3.33 to +5.81 | +2.48, 0.59, +0.70 to +4.26 |
+| dyn_offset | ff_hot_low | -0.02, 1.72, -5.18 to +5.14 | -5.19, 5.39, -21.35 to +10.97 (missed) |
+| dyn_offset | ff_rhigh | +2.25, 1.62, -2.62 to +7.13 | +3.89, 1.56, -0.78 to +8.57 |
+| dyn_offset | ss_rlow | -0.72, 1.59, -5.51 to +4.06 | +1.12, 0.69, -0.94 to +3.18 |
+
+dyn_offset is mean, sigma and mean plus and minus 3 sigma in mV. On SG13G2 at ff_hot_low (ff at 85 C with vdd at 1.08 V) the spread is seven times that of the other corners, and single samples read as low as -16.4 mV. In scratch runs on the SG13G2 schematic the NMOS clamps leaked enough at ff and 85 C to load the 20 MOhm nodes, which is the likely cause, since their leakage and its mismatch then set part of the trip point. Clamps of longer gates are the next thing to try.
 
 ## Open points
 
@@ -139,4 +157,5 @@ Not run yet for dyn_offset and dyn_stress; brief:crossings in signoff/pending sa
 - The NMOS clamps leak at zero bias, so the gate sees only part of the filter level: 0.87 of it at tt and 0.72 at ss_hot on the SG13G2 schematic. The trip figures include this, but it lowers the filter's effective resistance, which peak_lag will show.
 - The charge per decision after extraction is about five times the schematic's, and its cause is not traced.
 - On SG13G2 the bench's 10 ns Gear steps read the schematic's trip point up to several mV off against 1 ns steps where the latch resolves slowly; a latch with 4 um gates agreed within 0.18 mV in a scratch run. The drawn cell keeps the 0.5 um latch, and the bench's step was not checked against 1 ns on the extracted cells.
-- The SKY130 offset runs take about 21 CPU s each, so the 120 of them take about 42 CPU minutes against the plan's line of 10 (see CI time).
+- SG13G2's dyn_offset misses at the crossing ff_hot_low (see Crossing corners).
+- The SKY130 offset runs take about 21 CPU s each, so the 120 of them take about 42 CPU minutes against the plan's line of 10, and the SG13G2 runs about 10 CPU s each. The bench's trials last 4 us because the extracted SKY130 cell decides 1.3 us after the edge at ss_hot, and nine halvings follow two bracket checks. Shorter trials need a faster first stage, which the next layout should bring.
