@@ -11,7 +11,7 @@ make
 make test
 ```
 
-`make` builds the tile's layouts and netlists from source on both kits, and extracts each SG13G2 cell with klayout-pex. `make test` runs every test with pytest, then the SG13G2 kit's own KLayout LVS deck on each SG13G2 cell, and then `signoff run` on both configurations side by side. On two cores, in the CI run of commit d7d8b9d on a clean clone (2026-12-21), `make` took 3 min 37 s, including both Python environments, and `make test` took 18 min 55 s.
+`make` builds the tile's layouts and netlists from source on both kits, and extracts each SG13G2 cell with klayout-pex. `make test` runs every test with pytest, then the SG13G2 kit's own KLayout LVS deck on each SG13G2 cell, and then `signoff run` on both configurations side by side. On two cores, in the CI run of commit d7d8b9d on a clean clone (2026-12-21), `make` took 3 min 37 s, including both Python environments, and `make test` took 18 min 55 s. With the peak detector's comparator added, a six-core CI run of commit 38b0318 took 5 min 28 s for `make` and 42 min 38 s for `make test`, which is over the plan's budget (doc/peak.md, CI time).
 
 Before any work, make checks the machine for the tools listed below, PDK_ROOT and PYTHON_EXE. Whatever is missing is named in one line, such as `missing: ngspice, Python 3.12 for klayout-pex`, and make stops there. PDK_ROOT must name the folder that holds both kits, sky130A and ihp-sg13g2. PYTHON_EXE must name a Python that has the klayout module, which runs the SG13G2 KLayout LVS deck.
 

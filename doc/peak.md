@@ -150,6 +150,21 @@ signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner ss_cold,ff_hot_low,ff
 
 dyn_offset is mean, sigma and mean plus and minus 3 sigma in mV. On SG13G2 at ff_hot_low (ff at 85 C with vdd at 1.08 V) the spread is seven times that of the other corners, and single samples read as low as -16.4 mV. In scratch runs on the SG13G2 schematic the NMOS clamps leaked enough at ff and 85 C to load the 20 MOhm nodes, which is the likely cause, since their leakage and its mismatch then set part of the trip point. Clamps of longer gates are the next thing to try.
 
+## CI time
+
+CI ran `.ci/run` on a clean clone of commit 38b0318 (2026-12-21, empty HOME) on six cores, while helpers used the other two. It was green in 48 min 7 s, with 141.6 CPU minutes of user time:
+
+| Step | Seconds | Plan's line |
+|---|---|---|
+| build, both kits and klayout-pex | 328 | 5 CPU minutes for install and build |
+| make test, of which | 2558 | |
+| pytest (412 passed, 6 listed misses) | 1337 | 8 CPU minutes with the LVS and klayout-pex steps |
+| signoff SKY130 spec | 1142 | 55 CPU minutes for all of SKY130's spec |
+| signoff SG13G2 spec | 726 | 35 CPU minutes for SG13G2 in all |
+| signoff SKY130 faults, SG13G2 faults | 34, 276 | 10 CPU minutes on SKY130 |
+
+Two steps outgrow their lines. The SKY130 offset runs, at about 21 CPU s each, take about 42 CPU minutes, four times the line of 10. pytest now takes 22 minutes on one core, because tests/test_dyn_offset_bench.py runs two 600 us settled runs and a 1.1 ms ramp on each extracted cell, and tests/test_dyncomp_hand.py three transients a kit. At this rate CI on two cores would take well over an hour. A two-core run of commit bee62ca was started but had not finished when this note was written; its build took 265 s.
+
 ## Open points
 
 - Kickback pumping: the settled run and the ramp disagree with the bisection by more than 1 mV on both extracted cells (case 24, listed misses in tests/test_dyn_offset_bench.py).
