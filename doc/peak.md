@@ -17,7 +17,7 @@ The inputs are protected and balanced:
 - Each gate sits behind a short high-value poly resistor (r_series_a from inp to gp, r_series_b from ref to gn) with an NMOS second clamp on the gate side, one diode-connected towards ground and one with its gate at ground, so the gate stays within about one threshold of ground. In sice_peak the filter's own diode clamps hold inp near -0.85 V and vdd + 0.85 V during a flip or a harvest, and the series resistor and second clamp keep the gate inside the control devices' rating. We first drew the kit's junction diodes as these clamps, but ngspice stopped with "timestep too small" as soon as a diode was forward biased by more than about 0.1 V (a lone sky130_fd_pr__diode_pw2nd_05v5 behind 200 kOhm showed it, as did dantenna), so the clamps are NMOS. The diode primitive stays for the filter's own clamps.
 - Each gate also carries a MIM capacitor to ground (c_gate_a, c_gate_b, about 0.6 pF). Every clock edge kicks the gates through the pair's gate capacitance as cs jumps. Without the capacitors most of that charge flows through the series resistors, and their mismatch turns it into offset. In a scratch run on the SG13G2 schematic, with 36 um series resistors and 0.3/10 clamps, a 0.6 pF gate capacitor took the spread at tt from 1.42 to 1.17 mV over 20 seeds and the ff_hot_low trip point from 13 to 5 mV.
 - The reference input ref sees a replica of the filter's impedance, r_replica (20 MOhm of high-value poly) and c_replica (5 pF of MIM) to ground, so that each decision's kickback moves inp and ref alike (case 24).
-- The designed trip point comes from the trim capacitors on xa and xb. c_trim_b has one MIM unit more than c_trim_a, so xb rises more slowly, and gp must sit a few millivolts above gn before both sides charge equally. The trip point is early by about tau times the filter output's slope at the first extremum (case 23).
+- The designed trip point comes from the trim capacitors on xa and xb. c_trim_b has more MIM units than c_trim_a, so xb rises more slowly, and gp must sit a few millivolts above gn before both sides charge equally. The trip point is early by about tau times the filter output's slope at the first extremum (case 23). The unit counts are set on the extracted cells, because the routing adds unequal coupling to xa and xb (see Layout and the trim after extraction).
 
 | Port | Dir | Function |
 |---|---|---|
