@@ -50,7 +50,7 @@ The cell is one row of parts from left to right: the replica capacitor and resis
 
 The trim capacitors were first sized on the schematic, where one unit more on xb gave +3.6 mV on SKY130 with 13 and 14 units. After extraction the trip point moved by about -11 mV on SKY130 and -13 mV on SG13G2. The extracted netlists show why. The routed wiring couples xa and xb unequally to the nets that switch as the evaluation starts, most of all to clk_b, which falls as the reset lets go: 19.5 fF to xa against 11.1 fF to xb on SKY130, and 38.5 against 20.5 fF on SG13G2. xb also couples to oa (8.5 fF on SKY130, 18 fF on SG13G2) where xa does not. Dropping the wiring capacitance of xa and xb from the SKY130 netlist at ss_hot moved the trip point from -6.3 to +1.3 mV, and dropping that of gp and gn moved it to -1.3 mV (both without mismatch).
 
-We therefore set the trim on the extracted netlists, with signoff sim at the three corners and no mismatch, one trim step at a time:
+We therefore set the trim on the extracted netlists, one trim step at a time, with `signoff sim signoff/sice_tile_KIT.toml dyn_offset --corner tt,ss_hot,ff_cold --samples 0` on the working tree between commits 449e2f4 and 93c3f0b (2026-12-21):
 
 | Trim (a, b) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -102,7 +102,7 @@ The charge per decision after extraction is five times the schematic's (429 fC o
 
 ## Hand checks
 
-tests/test_dyncomp_hand.py runs dyn_charge on the schematic at tt, measures the swing of every inner net over one clock period, and takes each moving net's capacitance from the imaginary part of its admittance at 1 MHz in reset. The inputs and the replica are left out, since the kick that moves them gives its charge back in reset. On the drawn sizes the supply charge is 428.5 fC against 371.3 fC from capacitance times swing on SKY130, and 237.9 against 155.4 fC on SG13G2, both inside the factor of 2 that the test allows.
+tests/test_dyncomp_hand.py runs dyn_charge on the schematic at tt, measures the swing of every inner net over one clock period, and takes each moving net's capacitance from the imaginary part of its admittance at 1 MHz in reset. The inputs and the replica are left out, since the kick that moves them gives its charge back in reset. In a run of `pytest -s tests/test_dyncomp_hand.py` on commit 93c3f0b (2026-12-21) the supply charge is 428.5 fC against 371.3 fC from capacitance times swing on SKY130, and 237.9 against 155.4 fC on SG13G2, both inside the factor of 2 that the test allows.
 
 tests/test_captotal.py compares klayout-pex's capacitance of sice_dyncomp with Magic's. signoff's own pex check reads Magic's total, which counts each sidewall coupling twice (oa to ob 337.1 against 170.0 fF) and puts charge on floating nodes of the replica's resistor string. On the drawn cell klayout-pex's 2908 fF is 0.52 of Magic's 5546 fF, just over the check's bound of one half; an earlier layout with the replica in 50 bars read 0.42 and failed it. Without the floating nodes and with Magic's coupling halved the two agree within 2% (2962 fF).
 
@@ -110,7 +110,7 @@ tests/test_captotal.py compares klayout-pex's capacitance of sice_dyncomp with M
 
 The short bisection holds only where a long run of the same seed that has settled agrees with it within 1 mV (case 24). tests/test_dyn_offset_bench.py checks this at seed 7 and tt on the extracted cells. It runs 600 us with the clock going and the input held 1 mV below and 1 mV above the bisection's trip point, and a 5 mV/ms ramp. On both kits the run 1 mV above the trip point still ends with d_pk high, so both checks are listed as misses.
 
-With the clock stopped the inputs do not move over 600 us. With it running, on SG13G2 at trip + 1 mV, inp falls from +2.33 to -2.04 mV and ref from 0 to -2.64 mV, so their difference falls from 2.33 to 0.60 mV, below the trip point. inp is pumped about 1.7 times as hard as ref, which matches the wiring: gp couples 15.5 fF to xa and 23.5 fF to cs on SKY130, gn only 6.2 and 17.8 fF to xb and cs, and SG13G2 shows the same pattern. The same run with reltol=1e-4, trtol=1 and chgtol=1e-16 drifted alike, so the pumping is not the solver's charge error. Making the gate capacitors four times larger took the difference's fall from 1.7 to 1.3 mV, and taking out the diode-connected clamps changed little.
+The figures in this section come from scratch runs of the test's settled deck on the extracted SG13G2 cell of commit 93c3f0b (2026-12-21). With the clock stopped the inputs do not move over 600 us. With it running, on SG13G2 at trip + 1 mV, inp falls from +2.33 to -2.04 mV and ref from 0 to -2.64 mV, so their difference falls from 2.33 to 0.60 mV, below the trip point. inp is pumped about 1.7 times as hard as ref, which matches the wiring: gp couples 15.5 fF to xa and 23.5 fF to cs on SKY130, gn only 6.2 and 17.8 fF to xb and cs, and SG13G2 shows the same pattern. The same run with reltol=1e-4, trtol=1 and chgtol=1e-16 drifted alike, so the pumping is not the solver's charge error. Making the gate capacitors four times larger took the difference's fall from 1.7 to 1.3 mV, and taking out the diode-connected clamps changed little.
 
 On schematics the same checks agree, though on sizes that are not drawn here. On SG13G2, with a 0.3/7 tail, latch gates of 4 um and 24 and 25 trim units, the bisection read +0.66 mV at seed 7 and tt, 600 us runs decided below at every edge 1 mV under it and above at every edge 1 mV over it, and a ramp with 10 ns steps crossed 0.05 mV from it. On SKY130, with an output latch that passes the decision on at clk's fall (a variant not drawn here) and tight tolerances, the bisection read +3.79 mV, the settled runs agreed and the ramp read +4.30 mV. Symmetric routes for xa, xb, gp and gn are therefore the fix to try first.
 
