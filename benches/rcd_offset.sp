@@ -14,6 +14,11 @@ Vln vln 0 0
 
 .nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
 
+* The sweep's first point starts cold, and in one SKY130 mismatch sample its gmin stepping settled on the poly model's
+* false root that the next paragraph describes (deg at -9 kV, rcd_out low at -18 mV). A start near the pair's common
+* source keeps it away.
+.nodeset v(xdut.xcomp.deg)={v_tail_load}
+
 * The kit's high-value poly model lowers its resistance with the voltage across it and turns negative past some
 * tens of volts, so a Newton step that wanders can settle on a root with r_offset's node at kilovolts. A short
 * iteration limit per sweep point stops such a step, and ngspice then solves that point again by stepping gmin.

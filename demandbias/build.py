@@ -47,6 +47,11 @@ def bench_params(kit):
     lines = [f"* Bench parameters of the {kit.name} tile, written by python -m demandbias build; do not edit"]
     for name in bias.BRANCHES:
         lines.append(f".param v_{name}_load={bench['loads'][name]}")
+    # always-on outputs loaded by a resistor instead of a source, for benches whose supply collapses
+    for name, spec in bias.BRANCHES.items():
+        if not spec["burst"]:
+            ohms = bench["loads"][name] / (spec["ratio"] * bias.UNIT_NA * 1e-9)
+            lines.append(f".param r_{name}_load={ohms:.4g}")
     lines.append(f".param pg_start_drop={bench['pg_drop']} nb_start={bench['nb']}")
     lines.append(f".param control_rating={kit.ratings['control']} power_rating={kit.ratings['power']}")
     return "\n".join(lines) + "\n" + filter_impedance(kit)

@@ -12,6 +12,7 @@ SEED = 7
 SWEEP = "dc vln -0.018 0.006 0.00025"
 SENSED = "Vln vln 0 0\n"
 REMEDY = "unset ngbehavior\nsource benches/settings.sp\nsetcirc 2\n"
+INNER, INNER_FLAT = "v(xdut.xcomp.deg)", "v(xdut.xcomp_deg)"
 GMIN = re.compile(r"^Note: Starting dynamic gmin stepping", re.M)
 
 
@@ -41,6 +42,10 @@ def bench(kit, netlists, control=None, sweep=None, remedy=True, measure=True):
     without measure the control block ends at the sweep."""
     folder, cells = netlists
     text = (ROOT / "benches" / "rcd_offset.sp").read_text()
+
+    # signoff maps a hierarchical probe onto the flat name of the extraction; this test reads the netlists itself
+    assert INNER in text, "the bench's nodeset on deg changed; this test must follow it"
+    text = text.replace(INNER, INNER_FLAT)
     head, _, tail = text.partition(".control\n")
     body, _, end = tail.partition(".endc\n")
     assert REMEDY in body, "the bench's ngbehavior remedy changed; this test must follow it"

@@ -22,6 +22,9 @@ BENCH = {
 CORE_UNITS = 2
 FINGERS_PER_UNIT = 1
 
+# The unit current at tt on both kits' schematics, in nA; the benches' load resistors carry it at their load voltage
+UNIT_NA = 25
+
 # A unit current outside this range, in nA, is not an operating point of the reference at any corner
 UNIT_RANGE_NA = (5, 100)
 
@@ -36,6 +39,8 @@ SIZES = {
         "sense_n": {"width": 1000, "length": 20000, "count": 4},
         "kick_inverter": {"p_width": 4000, "p_length": 500, "n_width": 1000, "n_length": 1000},
         "kick": {"width": 2000, "length": 500},
+        "reset": {"hold": (420, 2000), "detect": (420, 500), "release": (420, 1000), "clear": (420, 1000),
+                  "hold_cap": (4000, 4000)},
         "inverter": {"p_width": 840, "n_width": 420, "length": 500},
         "switch": {"width": 4000, "length": 500},
     },
@@ -87,6 +92,22 @@ def describe(kit):
     devices.append(Device("mn_kick_inv", n, kick_inverter["n_width"], (kick_inverter["n_length"],), ("sense",), "vss", "kick"))
     devices.append(Device("mn_kick", n, kick["width"], (kick["length"],), ("kick",), "vss", "pg"))
 
+    # sense reset: hold keeps the supply's level less a junction drop while the supply is off, since mp_hold's well is
+    # hold. Once vdd falls below hold by a threshold, mp_detect lifts reset to hold and mn_clear empties sense, so
+    # that the kick sees sense at 0 V when the supply returns, as at a first power-up. mn_release holds reset at
+    # 0 V while vdd is up; hold and reset carry no current then.
+    reset = sizes.get("reset")
+    if reset:
+        def one(name, role, gate, source, drain, body=None):
+            width, length = reset[name.split("_", 1)[1]]
+            devices.append(Device(name, role, width, (length,), (gate,), source, drain, body=body))
+
+        one("mp_hold", p, "hold", "vdd", "hold", "hold")
+        one("mp_detect", p, "vdd", "hold", "reset", "hold")
+        one("mn_release", n, "vdd", "vss", "reset")
+        one("mn_clear", n, "reset", "vss", "sense")
+        one("mn_hold_cap", n, "hold", "vss", "vss")
+
     # burst enable
     inverter, switch = sizes["inverter"], sizes["switch"]
     devices.append(Device("mp_enable", p, inverter["p_width"], (inverter["length"],), ("en_rcd",), "vdd", "en_rcd_b"))
@@ -104,10 +125,14 @@ def describe(kit):
         Group("array_p", p_array, "vdd"),
         Group("pair_n", ("mn_ref", "mn_ratio"), "vss"),
     ]
+    reset_n = ("mn_release", "mn_clear", "mn_hold_cap") if reset else ()
     clusters = [
-        Cluster("misc_n", ("mn_enable", "mn_kick_inv", "mn_kick", *[f"mn_sense_{i + 1}" for i in range(sense_n["count"])]), "vss"),
+        Cluster("misc_n", ("mn_enable", "mn_kick_inv", "mn_kick", *[f"mn_sense_{i + 1}" for i in range(sense_n["count"])],
+                           *reset_n), "vss"),
         Cluster("misc_p", ("mp_enable", "mp_kick_inv", "mp_sense",
                            *[f"mp_switch_{name}" for name, spec in BRANCHES.items() if spec["burst"]]), "vdd"),
     ]
-    floorplan = ("array_p", "misc_p", "pair_n", "misc_n", "r_ref")
+    if reset:
+        clusters.append(Cluster("reset_p", ("mp_hold", "mp_detect"), "hold"))
+    floorplan = ("array_p", "misc_p", *(("reset_p",) if reset else ()), "pair_n", "misc_n", "r_ref")
     return Block("sice_bias", PORTS, "vdd", "vss", devices, resistors, groups, clusters, floorplan).validate(kit)

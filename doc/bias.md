@@ -10,7 +10,15 @@ I R = Ut ln K
 
 The slope factor drops out because mn_ratio's body sits at ground, so its source rise counts in full. With R at the kit's nominal 2 kOhm per square (12 bars of 0.69 x 35.3 um, 1.23 MOhm) this gives 43.8 nA per core branch at 27 C. The schematic gives 50.0 nA at tt, 14% more, mostly because the model's bars measure about 9% above the nominal sheet value. `tests/test_reference.py` runs this comparison and holds the ratio between 0.75 and 1.33, which is tight enough to catch a factor of 2. The current is PTAT, so the drift stretch row is not expected to be met.
 
-The start-up has no static path once the core runs. While no current flows, the node sense sits at 0 V, the kick inverter drives mn_kick on, and mn_kick pulls pg low. Once the core runs, mp_sense (a weak copy of the mirror) lifts sense to vdd against four long NMOS diodes. The kick gate then sits at 0 V exactly, so mn_kick carries only its off-state leakage. An earlier design with diodes from pg to nb failed to start at ss, -40 C, 1.62 V, because about 50 pF of mirror gate held pg near vdd and the diodes stopped conducting before the mirrors turned on. The kick does not depend on a threshold margin, and it started in under 25 us at every corner and mismatch sample we ran (see Crossings).
+The start-up has no static path once the core runs. While no current flows and sense is low, the kick inverter drives mn_kick on, and mn_kick pulls pg low. Once the core runs, mp_sense (a weak copy of the mirror) lifts sense to vdd against four long NMOS diodes. The kick gate then sits at 0 V exactly, so mn_kick carries only its off-state leakage. An earlier design with diodes from pg to nb failed to start at ss, -40 C, 1.62 V, because about 50 pF of mirror gate held pg near vdd and the diodes stopped conducting before the mirrors turned on.
+
+The kick fires only if sense is below the kick inverter's threshold when the supply comes up. The four long diodes pass almost nothing at a few hundred millivolts, so they cannot empty sense while the supply is off. Without help, mp_sense's drain junction to its well leaves sense at 0.3 to 0.4 V, and the returning supply lifts it above the threshold through the routes beside it (on SKY130, 20 fF to en_rcd_b and 18 fF to kick in Magic's extraction of the tile). On SKY130 a reset therefore empties sense while the supply is off:
+
+- hold is the n-well of mp_hold and mp_detect. It charges through mp_hold's source junction to about a junction drop below vdd, and mn_hold_cap (4/4 um of NMOS gate) keeps it while vdd is off.
+- Once vdd falls below hold by a PMOS threshold, mp_detect lifts reset to hold, and mn_clear pulls sense to 0 V. reset stays up until the returning supply passes an NMOS threshold, when mn_release takes it back to 0 V.
+- While vdd is up, mp_detect's gate is above its source, so hold and reset carry only leakage, and mn_clear is off.
+
+The kick thus finds sense near 0 V after an interruption, as at the first power-up. On SG13G2 sense is already within 11 mV of 0 V when the supply returns, at every corner that we ran, so that kit has no reset. The project row restart holds the start-up to this on both kits (see Results).
 
 ## Distribution
 
@@ -28,11 +36,11 @@ The tail and load branches form the reverse-current detector's 1 uA burst. Each 
 
 ## Layout
 
-The array is one unit-finger mirror of 48 fingers plus a dummy finger at each end. The mirror devices form the lower row and the cascodes the upper row, with an n-tap bar between them, so that no p-diffusion lies more than 15 um from a tap (the kit's latch-up rule). Each finger's two halves are joined in metal 1 across the bar. The row order mirrors about its centre, so every branch's gate-area centroid lies on the row's centre. mn_ref and mn_ratio form a second common-centroid row inside a p-tap ring. The start-up, the enable inverter and the burst switches sit in two plain clusters, one per well, and r_ref is a string of bars joined at alternate ends in li. Every pin drops in metal 1 to one metal-2 track per net in the channels above and below the rows.
+The array is one unit-finger mirror of 48 fingers plus a dummy finger at each end. The mirror devices form the lower row and the cascodes the upper row, with an n-tap bar between them, so that no p-diffusion lies more than 15 um from a tap (the kit's latch-up rule). Each finger's two halves are joined in metal 1 across the bar. The row order mirrors about its centre, so every branch's gate-area centroid lies on the row's centre. mn_ref and mn_ratio form a second common-centroid row inside a p-tap ring. The start-up, the enable inverter and the burst switches sit in two plain clusters, one per well. On SKY130 mp_hold and mp_detect sit in a third cluster, in an n-well of their own whose tap ring is hold, and the reset's NMOS devices join the NMOS cluster. r_ref is a string of bars joined at alternate ends in li. Every pin drops in metal 1 to one metal-2 track per net in the channels above and below the rows.
 
 ## Results
 
-Every figure below is after extraction, by Magic (RC) on SKY130 and by klayout-pex (capacitance only) on SG13G2. The specification's corners come from `make signoff` on 2026-12-20, which ran `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` side by side on this 8-core machine. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex, faults and the rows below passing. The SG13G2 corners are tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, and ff_cold at 1.32 V and -40 C.
+Every figure below is after extraction, by Magic (RC) on SKY130 and by klayout-pex (capacitance only) on SG13G2. The specification's corners come from `make signoff` on 2026-12-20, which ran `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` side by side on this 8-core machine. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex, faults and the rows below passing. The SKY130 figures of bias_mismatch, startup and restart come instead from `signoff run signoff/sice_tile_sky130.toml` on 2026-12-22, on the block with its sense reset drawn; its iq figures are those above. The SG13G2 corners are tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, and ff_cold at 1.32 V and -40 C.
 
 **iq** (sice_tile with en_rcd low, at most 500 nA)
 
@@ -47,25 +55,34 @@ The figure of a sample is the signed error of the branch farthest from its nomin
 
 | Kit | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Smallest margin | Worst branch (osc / pgen / tail / load) | Core current |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | tt | -0.58% | 0.84% | -3.10% | +1.93% | 2.90% | 13 / 17 / 4 / 6 | 98.0 to 103.1 nA |
-| SKY130 | ss_hot | -0.47% | 0.74% | -2.69% | +1.74% | 3.31% | 13 / 16 / 5 / 6 | 100.5 to 105.1 nA |
-| SKY130 | ff_cold | -0.73% | 1.05% | -3.89% | +2.44% | 2.11% | 13 / 17 / 4 / 6 | 91.9 to 97.9 nA |
+| SKY130 | tt | -0.04% | 0.97% | -2.95% | +2.88% | 3.05% | 18 / 11 / 3 / 8 | 96.8 to 103.1 nA |
+| SKY130 | ss_hot | -0.01% | 0.84% | -2.54% | +2.52% | 3.46% | 18 / 11 / 3 / 8 | 99.6 to 105.1 nA |
+| SKY130 | ff_cold | -0.04% | 1.22% | -3.71% | +3.63% | 2.29% | 18 / 11 / 3 / 8 | 90.4 to 98.0 nA |
 | SG13G2 | tt | +0.27% | 0.89% | -2.40% | +2.94% | 3.06% | 16 / 13 / 8 / 3 | 97.0 to 105.2 nA |
 | SG13G2 | ss_hot | +0.45% | 0.73% | -1.74% | +2.64% | 3.36% | 18 / 16 / 3 / 3 | 103.6 to 110.9 nA |
 | SG13G2 | ff_cold | +0.43% | 1.12% | -2.94% | +3.80% | 2.20% | 16 / 14 / 5 / 5 | 89.0 to 98.6 nA |
 
-The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The mean is the systematic part. On SKY130 every output sits 0.2 to 0.6% below its share, and on SG13G2 0.1 to 0.3% above it. Both kits leave at least 2.1% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
-
-The channel router's change of 2026-12-21 (bridge columns in the gaps between rows, in the detector's design note) redrew sice_bias with wider gaps and left its devices as they were. `make signoff` on the tree of commit d7d8b9d gives mean less and plus 3 sigma of -3.21/+3.48% at tt, -2.76/+3.04% at ss_hot and -4.04/+4.39% at ff_cold on SKY130, so the smallest margin there is now 1.61% at ff_cold. The SG13G2 figures did not move. We have not traced why the SKY130 spread grew. The detector's SG13G2 netlist showed the same kind of move when only the order of its device lines changed, so a new pairing of mismatch draws with devices is the likely cause.
+The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The mean is the systematic part. On SKY130 every output's mean lies within 0.11% of its share, and on SG13G2 0.1 to 0.3% above it. Both kits leave at least 2.2% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 to 1.26 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
 
 **startup** (the project's own row, at most 1000 us)
 
 | Kit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|
-| SKY130 | 7.5 us | 6.7 us | 8.5 us | 991 us |
+| SKY130 | 6.1 us | 5.9 us | 7.2 us | 993 us |
 | SG13G2 | 4.9 us | 5.8 us | 4.2 us | 994 us |
 
-SKY130 also keeps the row x_ss_cold_startup in CI, at 14.5 us in the same run (see Crossings).
+SKY130 also keeps the row x_ss_cold_startup in CI, at 8.6 us in the same run (see Crossings).
+
+**restart** (the project's own row on the tile, at most 1000 us)
+
+The bench powers the extracted sice_tile up, lets the reference run for 300 us, takes vdd to 0 V for 5 us and, in a second run, for 200 us, and returns it in 1 us. osc and pgen are loaded by resistors that set their bench voltage at 50 nA, so the loads collapse with the supply. The figure is the time from the supply leaving 0 V until both outputs stay above half of their current before the fall, the later of the two interruptions. The bench also prints sense as the supply leaves 0 V.
+
+| Kit | tt | ss_hot | ff_cold | sense as the supply returns |
+|---|---|---|---|---|
+| SKY130 | 0.89 us | 0.96 us | 0.86 us | within 0.02 mV of 0 V |
+| SG13G2 | 0.76 us | 0.87 us | 0.65 us | within 2.1 mV of 0 V |
+
+Both kits restart within the supply's own 1 us return. The SKY130 figures come from `signoff sim signoff/sice_tile_sky130.toml restart --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, which gave the same restart figures as the run of the Results section, and the SG13G2 ones from the same command on its configuration that day.
 
 **ref_drift** (stretch, at most 500 ppm/C, gates nothing)
 
@@ -86,14 +103,14 @@ The mirror_double fault (tests/faults/mirror_double.patch) gives osc twice its f
 
 ## Crossings
 
-The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.toml BENCH --corner CORNER` on 2026-12-20, for the bias (with `--samples 40`), iq and startup benches, on the extracted netlists. The corners are each kit's own, in its configuration. The passives column gives the resistor and capacitor corner.
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.toml BENCH --corner CORNER`, for the bias (with `--samples 40`), iq and startup benches, on the extracted netlists: on SG13G2 on 2026-12-20, and on SKY130 on 2026-12-22 with the sense reset drawn (`signoff sim signoff/sice_tile_sky130.toml bias iq startup --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40`). The corners are each kit's own, in its configuration. The passives column gives the resistor and capacitor corner.
 
 | Kit | Corner | Process, temperature, vdd, passives | iq | bias_mismatch (mean - 3 sigma, mean + 3 sigma) | startup |
 |---|---|---|---|---|---|
-| SKY130 | ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.99%, +2.63% | 14.5 us |
-| SKY130 | ff_hot_low | ff, 85 C, 1.62 V, low | 279.6 nA | -2.65%, +1.63% | 6.4 us |
-| SKY130 | ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -3.10%, +1.95% | 7.4 us |
-| SKY130 | ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -3.09%, +1.90% | 7.3 us |
+| SKY130 | ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.82%, +3.63% | 8.6 us |
+| SKY130 | ff_hot_low | ff, 85 C, 1.62 V, low | 279.7 nA | -2.50%, +2.47% | 5.9 us |
+| SKY130 | ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -2.97%, +2.90% | 6.2 us |
+| SKY130 | ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -2.93%, +2.85% | 6.4 us |
 | SG13G2 | ss_cold | ss, -40 C, 1.08 V, wcs | 102.4 nA | -3.88%, +3.52% | 6.6 us |
 | SG13G2 | ff_hot_low | ff, 85 C, 1.08 V, bcs | 416.4 nA | -1.37%, +2.53% | 6.4 us |
 | SG13G2 | ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | -2.45%, +3.08% | 4.2 us |
@@ -101,7 +118,16 @@ The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.t
 
 Every row holds at every crossing, and the reference starts from zero current at each. On SKY130, ss_cold is where the first start-up failed (see Design history), so it keeps the row x_ss_cold_startup in CI. On SG13G2, iq is highest at ff_hot_low, where the eight always-on units carry about 49 nA each and leakage adds about 27 nA, which leaves 84 nA to the limit. The SG13G2 core current spans 48 to 54 nA at ss_cold and 184 to 196 nA at ff_hot_low over the 40 samples, so the detector's 1 uA burst ranges from about 0.5 to 1.9 uA over the crossings. The detector's delay row has to hold at the low end of that range.
 
-The start-up was also run over mismatch on SKY130, outside CI, with `signoff sim signoff/sice_tile_sky130.toml startup --corner CORNER --samples 20` at all seven corners on 2026-12-20. Every sample started, in 6.3 to 8.9 us at six corners and 12.5 to 21.6 us at ss_cold. One ff_cold sample first failed to run at all, because ngspice's first Newton steps of the operating point (which sets the bench's target current) overflowed in the poly resistor's voltage term. The bench now goes straight to gmin stepping for its operating point, and all 20 samples run.
+The start-up was also run over mismatch on SKY130, outside CI: the same SKY130 command gave every one of the 40 samples a start, in 5.5 to 7.1 us at ff_hot_low, ff_rhigh and ss_rlow and in 8.4 to 9.4 us at ss_cold. The bench goes straight to gmin stepping for its operating point (which sets its target current), because ngspice's first Newton steps overflowed in the poly resistor's voltage term in one ff_cold sample of an earlier run.
+
+The restart row was run at the crossings with `signoff sim signoff/sice_tile_KIT.toml restart --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22 (on SKY130 in the run of the Results section).
+
+| Kit | ss_cold | ff_hot_low | ff_rhigh | ss_rlow | sense as the supply returns |
+|---|---|---|---|---|---|
+| SKY130 | 1.10 us | 0.94 us | 0.88 us | 0.91 us | 68 mV after 5 us at ss_cold, within 0.02 mV of 0 V otherwise |
+| SG13G2 | 0.83 us | 0.72 us | 0.69 us | 0.81 us | within 11 mV of 0 V |
+
+At ss_cold the SKY130 reset leaves sense at 68 mV after 5 us at 0 V and near 0 V after 200 us, and the kick still fires. We have not traced which part of the reset is slower there.
 
 ## SG13G2
 
@@ -117,6 +143,7 @@ The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with 
 | mp_sense | 1/20 um | 1/2 um | It must hold sense within about 20 mV of vdd against the stack's leakage at ff and 85 C. |
 | Kick inverter, P and N | 4/0.5 and 1/1 um | 2/0.5 and 1/8 um | The long NMOS gate is the capacitance that holds sense low while the supply ramps. |
 | mn_kick, enable inverter | 2/0.5, 0.84 and 0.42/0.5 um | 0.3/0.13, 0.6 and 0.3/0.13 um | Minimum length leaks least at ff and 85 C (0.4 nA against 25 nA for a 2/0.5 um kick). |
+| Sense reset | mp_hold 0.42/2, mp_detect 0.42/0.5, mn_release and mn_clear 0.42/1, mn_hold_cap 4/4 um | none | SG13G2's sense is already within 11 mV of 0 V when the supply returns (see Results). |
 
 At 1.2 V the unit carries about 25 nA at tt, so the burst is 1 uA as on SKY130. The bench loads differ because the SG13G2 consumers will sit lower: osc and pgen at 0.3 V (an NMOS diode at two units), tail at 0.5 V (the source of a PMOS pair whose gates are at 0 V), and load at vdd/2. In the sizing study every branch held 1% of its ratio from 0 V up to 0.94 V at ss_hot and 1.08 V.
 
@@ -166,5 +193,7 @@ A whole `.ci/run` of both kits on a clean clone of commit 98c0a92, with an empty
 | faults (mirror_double) | 260 s | 239 s |
 
 The SG13G2 spec check grew from 65 s to 165 s with its 120 mismatch runs, and its fault copy rebuilds the kit and runs klayout-pex again before repeating them. SKY130's spec check took 380 s in the two-core run of the previous step and 586 s here, because it now shares the two cores with SG13G2's mismatch runs for longer. The `make signoff` run of the Results section, on eight cores, took 4 min 18 s of wall time and 27 CPU minutes.
+
+The restart row, added on 2026-12-22, runs two transients of about 1.5 ms on the RC-extracted tile at each corner. `signoff sim signoff/sice_tile_sky130.toml restart startup --corner tt,ss_hot,ff_cold` took 2 min 55 s of wall time and 8.5 CPU minutes on this machine that day, nearly all of it restart; the same restart runs on SG13G2 take about 1 CPU minute.
 
 The architecture's budget table gives 55 CPU minutes to SKY130's spec check, 10 to its faults and 35 to all of SG13G2's checks and faults, 115 in all for a run of 60 minutes on two cores. The bias block and its fault now use 27 CPU minutes on both kits together, which leaves about 40 minutes of the hour for the blocks still to come.

@@ -131,8 +131,8 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 
 | Row | Limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| rcd_offset, mean less and plus 3 sigma | within 8 mV | -6.80, +0.12 mV | -7.47, -0.60 mV | -6.03, +0.79 mV | -6.62, -1.77 mV | -7.35, -2.45 mV | -5.99, -1.07 mV |
-| Mean and sigma of the offset | | -3.34, 1.15 mV | -4.03, 1.14 mV | -2.62, 1.14 mV | -4.20, 0.81 mV | -4.90, 0.82 mV | -3.53, 0.82 mV |
+| rcd_offset, mean less and plus 3 sigma | within 8 mV | -7.04, -0.57 mV | -7.64, -1.31 mV | -6.24, +0.06 mV | -6.62, -1.77 mV | -7.35, -2.45 mV | -5.99, -1.07 mV |
+| Mean and sigma of the offset | | -3.81, 1.08 mV | -4.47, 1.06 mV | -3.09, 1.05 mV | -4.20, 0.81 mV | -4.90, 0.82 mV | -3.53, 0.82 mV |
 | rcd_delay, slower edge | at most 1 us | 0.56 us | 0.71 us | 0.53 us | 0.51 us | 0.58 us | 0.44 us |
 | Falling and rising edge | | 0.56, 0.56 us | 0.58, 0.71 us | 0.53, 0.45 us | 0.34, 0.51 us | 0.34, 0.58 us | 0.31, 0.44 us |
 | Trip point (DC, no mismatch) | | -3.75 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
@@ -141,41 +141,42 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 | rcd_stress (own row) | at most 100% | 71.6% | 66.8% | 76.4% | 67.0% | 65.9% | 66.7% |
 | iq (tile) | at most 500 nA | 200.0 nA | 204.9 nA | 188.5 nA | 213.8 nA | 223.5 nA | 216.9 nA |
 
-The offset row binds at ss_hot on both kits, with 0.54 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
+The SKY130 offset figures come instead from `signoff sim signoff/sice_tile_sky130.toml rcd_offset --samples 40` on 2026-12-22, after the bias block gained its sense reset (design note of the bias block). The bench instantiates sice_bias ahead of sice_rcd, so the reset's five devices changed which mismatch draw each detector device takes. Without mismatch the same run gives -3.625, -4.375 and -2.875 mV, within one sweep step of the trip points in the table. The offset row binds at ss_hot on both kits, with 0.36 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
 
 ### Offset over mismatch
 
 The rcd_offset bench moves the sensed node from -18 to +6 mV in one DC sweep with the other input at ground, and prints the trip point with the designed offset included. The row holds the mean plus and minus 3 sigma of 40 fixed-seed samples to 8 mV at each corner, and both kits now meet it (Results). Each SKY130 run takes about 4 CPU seconds, so both kits' 240 runs are in CI.
 
-Three things in the bench keep a run honest:
+Four things in the bench keep a run honest:
 
 - signoff's start-up file sets `ngbehavior=hsa` on SKY130. Under it ngspice solves every point of a DC sweep afresh, which here needed gmin stepping at every point and took 33 to 48 CPU seconds a run. The bench unsets the setting after the netlist has been read and sources `benches/settings.sp`, so that ngspice takes the change up, and then returns to its own circuit (`setcirc 2`). The mismatch draws are made while the netlist is read, so they stay those of the hs reading. Within one reading both ways give the same trip point, to the sweep's step, on the sample that we compared, and continuation from point to point cut the run to about 3 s. The behaviour is undocumented, so `tests/test_rcd_offset_bench.py` checks that the sweep still needs no more than five gmin steppings and that, without the remedy, ngspice still starts nearly every point cold. The same three lines sit in rcd_delay and rcd_ramp.
 - The kit's xhigh_po model lowers its resistance with the voltage across it and turns negative past a few tens of volts. In one SKY130 sample at ff_cold a Newton step from one sweep point to the next settled on a root with r_offset's inner node at -9.7 kV, where the comparator no longer follows its input, and the bench printed -17.6 mV. `.option itl2=20` stops such a step, and ngspice then solves that point again by stepping gmin, which found the real solution (-3.9 mV) in that sample.
+- The sweep's first point starts cold, with gmin stepping. In one SKY130 sample at tt that stepping settled on the same kind of root, with deg at -9.0 kV and rcd_out low from the first point, so the measure found no fall and the run failed. A nodeset of deg at the tail branch's bench voltage now starts that point near the circuit's own solution, and the sample reads -2.62 mV, as a sweep from -60 mV gives without the nodeset.
 - The measure looks for the fall only between -17 and +5 mV. A fall at the sweep's ends means that a point settled off the circuit's own solution, and the run then fails instead of printing that point.
 
 ### Trip-point budget
 
-`python -m demandbias.budget` turns each corner's mean, 3-sigma spread and 7 mV/us lag into the current left in L_S for a given R_sense, and into the range of R_sense that meets both bounds at every corner given. The earliest trip (mean less 3 sigma) leaves -V / R_sense of forward current, which must stay under (vmax - V_OUT) C_node / t_dead with 10 pF and 50 ns. The latest trip (mean plus 3 sigma) leaves that current less V_OUT / L_S times the lag and 0.1 us of logic and driver delay, and a reverse current must stay under V_OUT / L_S times 1.4 us, which gives 1% of reverse charge. The inputs are in `doc/rcd_trip_points.csv`, copied from the run of Results. We take the lowest vddh for vmax and the V_OUT that gives the architecture's bounds (4.5 and 1.5 V on SKY130, 2.7 and 0.95 V on SG13G2), so that the end bound is 0.60 and 0.35 mA.
+`python -m demandbias.budget` turns each corner's mean, 3-sigma spread and 7 mV/us lag into the current left in L_S for a given R_sense, and into the range of R_sense that meets both bounds at every corner given. The earliest trip (mean less 3 sigma) leaves -V / R_sense of forward current, which must stay under (vmax - V_OUT) C_node / t_dead with 10 pF and 50 ns. The latest trip (mean plus 3 sigma) leaves that current less V_OUT / L_S times the lag and 0.1 us of logic and driver delay, and a reverse current must stay under V_OUT / L_S times 1.4 us, which gives 1% of reverse charge. The inputs are in `doc/rcd_trip_points.csv`, copied from the runs of Results. We take the lowest vddh for vmax and the V_OUT that gives the architecture's bounds (4.5 and 1.5 V on SKY130, 2.7 and 0.95 V on SG13G2), so that the end bound is 0.60 and 0.35 mA.
 
 | Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
 |---|---|---|---|---|---|
-| SKY130 | tt, ss_hot, ff_cold | -7.47 mV at ss_hot | 12.4 Ohm | +0.75 mA, -0.36 mA at 10 Ohm (ss_hot) | +0.37 mA, -0.39 mA at 20 Ohm (ss_hot) |
+| SKY130 | tt, ss_hot, ff_cold | -7.64 mV at ss_hot | 12.7 Ohm | +0.76 mA, -0.29 mA at 10 Ohm (ss_hot) | +0.38 mA, -0.35 mA at 20 Ohm (ss_hot) |
 | SG13G2 | tt, ss_hot, ff_cold | -7.35 mV at ss_hot | 21.0 Ohm | +0.46 mA, -0.09 mA at 16 Ohm (ss_hot) | +0.25 mA, -0.16 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.4 Ohm on SKY130 and 21.0 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.47 mV over 0.60 mA is 12.4 Ohm and 7.35 mV over 0.35 mA is 21.0 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.7 Ohm on SKY130 and 21.0 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.64 mV over 0.60 mA is 12.7 Ohm and 7.35 mV over 0.35 mA is 21.0 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
 
 ### Crossings
 
-The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21.
+The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21. The SKY130 offset columns come instead from the same rcd_offset command on 2026-12-22, after the bias block gained its sense reset (see Results); the SKY130 delay, ramp and stress figures did not move in a run of the same day.
 
 | Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | -6.04, +0.89 mV | -2.75 mV | 0.77 us | +0.202 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | -0.029 us | 71.4% |
-| ff_hot_low | -7.38, -0.52 mV | -4.25 mV | 0.44 us | -0.186 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | +0.447 us (missed) | 61.8% |
-| ff_rhigh | -6.82, +0.20 mV | -3.75 mV | 0.63 us | +0.047 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | +0.272 us (missed) | 63.0% |
-| ss_rlow | -6.81, +0.10 mV | -3.75 mV | 0.54 us | -0.052 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | -0.295 us | 71.1% |
+| ss_cold | -6.25, +0.15 mV | -2.75 mV | 0.77 us | +0.202 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | -0.029 us | 71.4% |
+| ff_hot_low | -7.50, -1.30 mV | -4.25 mV | 0.44 us | -0.186 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | +0.447 us (missed) | 61.8% |
+| ff_rhigh | -7.01, -0.52 mV | -3.75 mV | 0.63 us | +0.047 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | +0.272 us (missed) | 63.0% |
+| ss_rlow | -7.02, -0.63 mV | -3.75 mV | 0.54 us | -0.052 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | -0.295 us | 71.1% |
 
-The offset row, rcd_delay and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.54 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
+The offset row, rcd_delay and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.36 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
 
 ### The ramp row
 
@@ -188,7 +189,7 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 - The trip point from the DC sweep agrees with a slow transient ramp (0.1 mV/us) within 0.7 mV, and it must lie between -8 and -1 mV. A swapped sense or a doubled trip point falls outside.
 - The rising delay at 10 mV overdrive is compared with C1 dV / (gm Vod), where gm is the first stage's transconductance into d1 held at its trip voltage, C1 is d1's capacitance from its impedance at 2 MHz, and dV is d1's swing from its rest (100 mV above the trip) to its value at the trip. gm Vod is the least current that charges d1 on that swing, so the estimate bounds the first stage's part of the delay, and the test holds the simulated delay to 0.35 to 0.75 of it. That window is narrower than a factor of 2 about the figures it was set on, so a doubled or halved C1 or gm falls outside it. With the present sizes both kits fall outside it, and both cases are listed misses in the test (xfail, not strict). On SKY130 the simulated edge takes 0.262 us against an estimate of 0.223 us (gm 4.22 uS, C1 36.9 fF, ratio 1.17), so the estimate, which leaves the second stage out, is no longer an upper bound there. On SG13G2 it takes 0.323 us against 0.413 us (ratio 0.78). These figures come from the test's own assertion messages on 2026-12-21.
 
-`tests/test_rcd_offset_bench.py` runs the rcd_offset bench itself on the extracted sice_bias and sice_rcd (Magic's netlist from `signoff extract` on SKY130, klayout-pex's on SG13G2) at tt with mismatch and seed 7, under the same start-up settings as signoff, and compares its trip point with a transient ramp of the same deck at 0.1 mV/us. A scratch run of the same decks on 2026-12-21 gave -3.375 mV by the sweep and -3.088 mV by the ramp on SKY130, and -4.623 and -4.461 mV on SG13G2. The test holds them within 0.8 mV and rejects a swapped sense or a doubled trip point. It also checks that the sweep needs at most five gmin steppings (three on SKY130 and none on SG13G2 in that run), that SKY130 without the remedy still starts nearly every point cold, and that a sweep that misses the trip point fails.
+`tests/test_rcd_offset_bench.py` runs the rcd_offset bench itself on the extracted sice_bias and sice_rcd (Magic's netlist from `signoff extract` on SKY130, klayout-pex's on SG13G2) at tt with mismatch and seed 7, under the same start-up settings as signoff, and compares its trip point with a transient ramp of the same deck at 0.1 mV/us. A scratch run of the same decks on 2026-12-22, with the bias block's sense reset drawn, gave -2.125 mV by the sweep and -1.862 mV by the ramp on SKY130, and -4.625 and -4.472 mV on SG13G2. The test holds them within 0.8 mV and rejects a swapped sense or a doubled trip point. It also checks that the sweep needs at most five gmin steppings (three on SKY130 and none on SG13G2 in that run), that SKY130 without the remedy still starts nearly every point cold, and that a sweep that misses the trip point fails.
 
 `tests/test_pairs.py` draws sice_rcdcomp as built, reads its fingers back through KLayout's own extraction, and checks that the input pair's and the load pair's gate-area centroids coincide exactly on both kits. A threshold gradient of 1 mV per 100 um therefore adds no offset at the centroids.
 
