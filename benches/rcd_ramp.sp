@@ -1,8 +1,8 @@
 * rcd_ramp: detector lag and trip level with the sensed node ramped through the trip point at 2 and 7 mV/us
 * late_us is the time from the sensed node crossing 0 V, where the current in L_S reverses, to rcd_out falling.
 
-Xbias vdd 0 vdd ibias_osc ibias_pg rcd_tail rcd_load vdd sice_bias
-Xdut vdd 0 vlp vln 0 vdd rcd_tail rcd_load rcd_out sice_rcd
+* On the tile, so that the burst's routes from sice_bias to the detector are those that the tile draws
+Xdut vdd 0 vdd ibias_osc ibias_pg vlp vln 0 rcd_out sice_tile
 Vvdd vdd 0 {vdd}
 Vosc ibias_osc 0 {v_osc_load}
 Vpgen ibias_pg 0 {v_pgen_load}
@@ -13,7 +13,7 @@ Cout rcd_out 0 10f
 * -30 mV to +30 mV at 2 mV/us from 10 us, back to -30 mV, then the same at 7 mV/us from 60 us
 Vln vln 0 dc 0 pwl(0 -0.03 10u -0.03 40u 0.03 45u 0.03 46u -0.03 60u -0.03 68.571u 0.03)
 
-.nodeset v(xbias.pg)={vdd-pg_start_drop} v(xbias.nb)={nb_start}
+.nodeset v(xdut.xbias.pg)={vdd-pg_start_drop} v(xdut.xbias.nb)={nb_start}
 
 .control
 * signoff's start-up file sets ngbehavior=hsa on SKY130, under which every sweep point starts cold and needs gmin
