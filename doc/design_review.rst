@@ -215,3 +215,6 @@ Faults found in drawn blocks after their sign-off runs, each with its fix and th
    * - sice_bias, SKY130
      - After 5 or 200 us at 0 V the reference stayed off: sense kept 0.3 to 0.4 V, then rose past the kick's threshold. A reset now empties sense while the supply is off.
      - restart, both kits
+   * - sice_tile, SKY130
+     - rcd_load ran 360 um beside rcd_tail to the joining columns, 44 fF between them; the delay read 1.12 us at ss_cold. Both nets now run straight up into the detector.
+     - rcd_delay_tile, x_ss_cold_rcd_delay, rcd_ramp

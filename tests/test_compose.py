@@ -4,6 +4,7 @@ import pytest
 from demandbias import netlist
 from demandbias.circuits.description import Block, Cluster, Composite, DescriptionError, Device
 from demandbias.layout.compose import draw_cell
+from demandbias.layout.drawing import LayoutError
 
 
 def inverter(kit, name, ports=("vdd", "vss", "a", "y")):
@@ -64,3 +65,54 @@ def test_layout_stacks_the_part_and_joins_shared_nets(kit, tmp_path):
     left = min(min(box.left for box in own_taps), instance.left)
     columns = {box.left for box in lower if box.right < left and box.height() > instance.height()}
     assert len(columns) == 3
+
+
+def wide_inverter(kit, name):
+    """An inverter right of a wide NMOS tied to the rails, so that its pins lie far right in the block."""
+    n, p = kit.part("control_n"), kit.part("control_p")
+    length = max(kit.device(n)["min_l"], 500)
+    devices = [Device("mw", n, 40000, (length,), ("vss",), "vss", "vss"),
+               Device("mn", n, 1000, (length,), ("a",), "vss", "y"), Device("mp", p, 1000, (length,), ("a",), "vdd", "y")]
+    clusters = [Cluster("cw", ("mw",), "vss"), Cluster("cn", ("mn",), "vss"), Cluster("cp", ("mp",), "vdd")]
+    return Block(name, ("vdd", "vss", "a", "y"), "vdd", "vss", devices, [], [], clusters, ("cw", "cp", "cn")).validate(kit)
+
+
+def two_stages(kit, straight=("mid",), wide=True):
+    """Two inverters stacked, the first one's output running straight up to the second one's input."""
+    first, second = (wide_inverter if wide else inverter)(kit, "first"), inverter(kit, "second")
+    parts = [("xfirst", first, {"vdd": "vdd", "vss": "vss", "a": "a", "y": "mid"}),
+             ("xsecond", second, {"vdd": "vdd", "vss": "vss", "a": "mid", "y": "out"})]
+    return Composite("two", ("vdd", "vss", "a", "out"), parts, straight=straight)
+
+
+def test_straight_net_must_join_two_parts_and_nothing_else(kit):
+    two_stages(kit).validate()
+    with pytest.raises(DescriptionError, match="straight net out must join exactly two parts"):
+        two_stages(kit, straight=("out",)).validate()
+    with pytest.raises(DescriptionError, match="straight net vdd must join exactly two parts"):
+        two_stages(kit, straight=("vdd",)).validate()
+
+
+def test_straight_net_runs_up_beside_the_upper_part(kit):
+    layout = kdb.Layout()
+    layout.dbu = kit.dbu
+    cell, _ = draw_cell(kit, layout, two_stages(kit).validate())
+    boxes = {layout.cell(instance.cell_index).name: instance.bbox() for instance in cell.each_inst()}
+    lower = [shape.bbox() for shape in cell.shapes(layout.layer(*kit.layer("lower"))).each()]
+
+    # mid's column stands right of the upper stage and rises from the lower stage into the upper one's height; the
+    # rails keep their columns left of both, and mid has none there
+    right = [box for box in lower if box.left > boxes["second"].right]
+    centres = [box.center().x for box in right]
+    assert right and max(centres) - min(centres) <= 2
+    column = max(right, key=lambda box: box.height())
+    assert boxes["first"].bottom < column.bottom < boxes["first"].top < boxes["second"].bottom < column.top
+    left = {box.left for box in lower if box.right < min(box.left for box in boxes.values())}
+    assert len(left) == 2
+
+
+def test_straight_net_from_a_port_too_far_left_is_refused(kit):
+    layout = kdb.Layout()
+    layout.dbu = kit.dbu
+    with pytest.raises(LayoutError, match="cannot stand left of its straight nets' columns"):
+        draw_cell(kit, layout, two_stages(kit, wide=False).validate())

@@ -247,6 +247,9 @@ class Composite:
     ports: tuple
     parts: list = field(default_factory=list)  # (instance name, Block or Composite, {part port: net})
     own: Block = None
+    # nets that run straight up from the lower part's port to the upper part's track, instead of out to the joining
+    # columns on the left; the upper part moves right until its edge clears those columns
+    straight: tuple = ()
 
     def cells(self):
         """Every distinct cell below and including this one, each after the cells that it holds."""
@@ -273,4 +276,9 @@ class Composite:
         missing = [port for port in self.ports if port not in self.nets()]
         if missing:
             raise DescriptionError(f"{self.name}: port {', '.join(missing)} reaches no part")
+        for net in self.straight:
+            holders = [instance for instance, _, wiring in self.parts if net in wiring.values()]
+            if len(holders) != 2 or net in self.ports or (self.own and net in self.own.ports):
+                raise DescriptionError(f"{self.name}: straight net {net} must join exactly two parts and nothing else; "
+                                       f"it is on {', '.join(holders) or 'no part'}")
         return self

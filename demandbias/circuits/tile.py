@@ -14,4 +14,8 @@ def describe(kit):
     bias_wiring["vdd_core"] = "vdd"
     detector = rcd.describe(kit)
     detector_wiring = {port: port for port in detector.ports}
-    return Composite("sice_tile", PORTS, [("xbias", bias_block, bias_wiring), ("xrcd", detector, detector_wiring)]).validate()
+    # The burst's two outputs run straight up from sice_bias to the detector, which stands just left of them, instead
+    # of side by side across the tile to the joining columns on its left: rcd_load is the comparator's
+    # high-impedance second stage, and rcd_tail the input pair's common source
+    return Composite("sice_tile", PORTS, [("xbias", bias_block, bias_wiring), ("xrcd", detector, detector_wiring)],
+                     straight=("rcd_tail", "rcd_load")).validate()

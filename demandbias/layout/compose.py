@@ -39,11 +39,19 @@ def _draw_composite(kit, layout, composite, drawn):
     left = box.left if not box.empty() else 0
     y = box.top + stack_gap(kit) if not box.empty() else 0
 
-    # parts, left-aligned, one above the other
+    # parts, left-aligned, one above the other; a part that a straight net reaches from below stands right of it
     for instance, part, wiring in composite.parts:
         part_cell, part_ports = draw_cell(kit, layout, part, drawn)
         part_box = part_cell.bbox()
-        shift = kdb.Trans(left - part_box.left, y - part_box.bottom)
+        x = left - part_box.left
+        below = [shape.cx for net, shape in shapes if net in composite.straight and net in wiring.values()]
+        if below:
+            clear = kit.snap(min(below) - stack_gap(kit) - part_box.right)
+            if clear < x:
+                raise LayoutError(f"{composite.name}: {instance} cannot stand left of its straight nets' columns, "
+                                  "whose ports lie too far left in the part below")
+            x = clear
+        shift = kdb.Trans(x, y - part_box.bottom)
         cell.insert(kdb.CellInstArray(part_cell.cell_index(), shift))
         for port, shape in part_ports.items():
             moved = shape.moved(shift.disp.x, shift.disp.y)
@@ -59,6 +67,8 @@ def _draw_composite(kit, layout, composite, drawn):
     pitch = 2 * half + kit.rule("lower.space") + kit.rule("via.space")
     x = kit.snap(cell.bbox().left - stack_gap(kit))
     ports = {}
+    for net in composite.straight:
+        join_straight(drawing, *by_net.pop(net), net)
     for net in sorted(by_net):
         tracks = by_net[net]
         if len(tracks) > 1:
@@ -88,3 +98,17 @@ def join_tracks(drawing, tracks, net, x):
         runs.append(run)
     drawing.box("lower", Rect(x - half, min(track.cy for track in tracks), x + half, max(track.cy for track in tracks)), net)
     return runs
+
+
+def join_straight(drawing, lower, upper, net):
+    """Tie the track of a lower part to that of a part above it: a lower-metal column straight up from the middle of
+    the lower track, and the upper track carried right to meet it."""
+    if upper.cy <= lower.cy or upper.x1 >= lower.cx:
+        raise LayoutError(f"straight net {net}: its upper track must lie above its lower track and reach in from the left")
+    half = drawing.rule("via.size") // 2 + drawing.rule("lower.via_enclosure")
+    x = lower.cx
+    reach = drawing.rule("via.size") // 2 + drawing.rule("upper.via_end_enclosure")
+    drawing.box("upper", Rect(upper.x1, upper.y1, max(upper.x2, x + reach), upper.y2), net)
+    drawing.box("lower", Rect(x - half, lower.cy, x + half, upper.cy), net)
+    via(drawing, x, lower.cy, net)
+    via(drawing, x, upper.cy, net)

@@ -46,7 +46,7 @@ CI runs `.ci/run`. It installs make, patch and rsync from Debian where they are 
 | demandbias/budget.py, doc/rcd_trip_points.csv | The detector's trip-point budget: current left in L_S at the earliest and latest trip, and the R_sense range, from each corner's measured trip points (`python -m demandbias.budget doc/rcd_trip_points.csv --kit KIT --v-out V --vmax V`) | In use |
 | demandbias/check | Symmetry and guard-ring check | Planned |
 | demandbias/model | Analytic SICE model and the piezo current per kit | Planned |
-| benches | ngspice decks, one set for both kits | iq and restart on the tile, bias, drift and startup on the bias block, rcd_offset, rcd_delay, rcd_ramp and rcd_stress on the detector, and dyn_offset, dyn_stress and dyn_charge on the peak detector's comparator, with benches/settings.sp, which the DC sweeps source to leave signoff's hsa setting; the others planned |
+| benches | ngspice decks, one set for both kits | iq, restart, rcd_ramp and rcd_delay_tile on the tile, bias, drift and startup on the bias block, rcd_offset, rcd_delay and rcd_stress on the detector, and dyn_offset, dyn_stress and dyn_charge on the peak detector's comparator, with benches/settings.sp, which the DC sweeps source to leave signoff's hsa setting; the others planned |
 | signoff | Sign-off configurations, the locked limits and the open items | In use |
 | doc | Design notes and the design review | In use |
 | tests | pytest tests, with tests/cases (inputs that we write ourselves), tests/fixtures (inputs taken from elsewhere) and tests/faults (planted faults as patches, each added with the part that it tests) | In use |

@@ -1,6 +1,6 @@
 # Reverse-current detector (sice_rcd)
 
-The detector ends every harvest. While the inductor current flows forward, the active low-side switch's drain sits a few millivolts below ground, and when the current reverses it rises through zero. sice_rcd passes that drain through an HV isolation switch to a two-stage comparator, sice_rcdcomp, whose output rcd_out is high while current flows forward and falls when the drain rises through the trip point. Both cells are described once in `demandbias/circuits/rcd.py`, and sice_tile places sice_rcd above sice_bias.
+The detector ends every harvest. While the inductor current flows forward, the active low-side switch's drain sits a few millivolts below ground, and when the current reverses it rises through zero. sice_rcd passes that drain through an HV isolation switch to a two-stage comparator, sice_rcdcomp, whose output rcd_out is high while current flows forward and falls when the drain rises through the trip point. Both cells are described once in `demandbias/circuits/rcd.py`, and sice_tile places sice_rcd above sice_bias, with the burst's two outputs running straight up between them (see Wiring in the tile).
 
 ## Circuit
 
@@ -125,9 +125,13 @@ After extraction the lag at 7 mV/us was twice the schematic's (0.58 against 0.27
 
 Taken in that order on the SKY130 sizes of attempt 14, the changes moved late_7_us at ff_cold from +0.136 to +0.111, +0.080 and +0.042 us, and the coupling from d1 to load from 5.7 to 4.3, 3.5 and 1.8 fF (`signoff sim signoff/sice_tile_sky130.toml rcd_ramp rcd_delay` and `signoff extract signoff/sice_tile_sky130.toml sice_rcd` on working copies, 2026-12-21). `tests/test_rcd.py` checks the free tracks beside the quiet nets.
 
+## Wiring in the tile
+
+sice_tile stacks sice_rcd above sice_bias. Nets that both blocks carry join in lower-metal columns left of both, except the burst's two outputs, rcd_tail and rcd_load. These run straight up from sice_bias's channel to the detector's tracks, and the tile moves the detector right until it stands just left of their two columns (`straight` in the tile's description, drawn by `join_straight` in `demandbias/layout/compose.py`). rcd_load is the comparator's high-impedance second stage and rcd_tail the common source of its input pair. The burst's ports lie about 360 um from the tile's left edge, so out to the joining columns the two nets would run side by side in neighbouring upper-metal tracks for that length. In Magic's extraction of the tile as now drawn (SKY130, the rcd_delay_tile run of Results), rcd_load carries 30.0 fF, of which 1.2 fF is to rcd_tail and 1.8 fF to d1.
+
 ## Results
 
-The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make all` and `make signoff` on 2026-12-21 on the tree of commit d7d8b9d, which built both kits, extracted the SG13G2 cells and ran both configurations side by side on six cores in 8 min 59 s. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. Both kits met iq, bias_mismatch, startup and the four detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions.
+The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2), from `make all` and `make signoff` on 2026-12-21 on the tree of commit d7d8b9d, which built both kits, extracted the SG13G2 cells and ran both configurations side by side on six cores in 8 min 59 s. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex and faults passing on all four cells and only listed rows failing. Both kits met iq, bias_mismatch, startup and the four detector rows. The rcd_delay and rcd_ramp benches find the trip point with a DC sweep in the same run, and rcd_delay steps the sensed node from 100 mV on one side of it to 10 mV on the other, in both directions. rcd_delay, rcd_offset and rcd_stress hold sice_bias and sice_rcd side by side, as the locked rcd_delay row asks, so they leave out the tile's wiring between the two. rcd_ramp and rcd_delay_tile hold the extracted sice_tile, whose routes carry the burst from sice_bias to the detector (see Wiring in the tile); their figures come from `signoff run signoff/sice_tile_sky130.toml` and `signoff sim signoff/sice_tile_sg13g2.toml rcd_delay_tile rcd_ramp` on 2026-12-22, on the tile as it is now drawn.
 
 | Row | Limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -136,12 +140,15 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 | rcd_delay, slower edge | at most 1 us | 0.56 us | 0.71 us | 0.53 us | 0.51 us | 0.58 us | 0.44 us |
 | Falling and rising edge | | 0.56, 0.56 us | 0.58, 0.71 us | 0.53, 0.45 us | 0.34, 0.51 us | 0.34, 0.58 us | 0.31, 0.44 us |
 | Trip point (DC, no mismatch) | | -3.75 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
-| rcd_ramp, late_7_us (own row) | at most 0.15 us | -0.003 us | -0.095 us | +0.087 us | -0.102 us | -0.229 us | +0.004 us |
-| Lag at 2 and 7 mV/us | | 0.87, 0.53 us | 0.77, 0.51 us | 0.72, 0.48 us | 0.77, 0.50 us | 0.65, 0.45 us | 0.70, 0.48 us |
+| rcd_delay_tile, slower edge (own row, on the tile) | at most 1 us | 0.58 us | 0.71 us | 0.54 us | 0.51 us | 0.58 us | 0.44 us |
+| Falling and rising edge, on the tile | | 0.56, 0.58 us | 0.60, 0.71 us | 0.54, 0.45 us | 0.34, 0.51 us | 0.35, 0.58 us | 0.31, 0.44 us |
+| Trip point on the tile (DC, no mismatch) | | -3.25 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
+| rcd_ramp, late_7_us (own row, on the tile) | at most 0.15 us | +0.021 us | -0.072 us | +0.109 us | -0.099 us | -0.225 us | +0.007 us |
+| Lag at 2 and 7 mV/us, on the tile | | 0.68, 0.49 us | 0.82, 0.53 us | 0.77, 0.50 us | 0.77, 0.50 us | 0.66, 0.45 us | 0.71, 0.48 us |
 | rcd_stress (own row) | at most 100% | 71.6% | 66.8% | 76.4% | 67.0% | 65.9% | 66.7% |
 | iq (tile) | at most 500 nA | 200.0 nA | 204.9 nA | 188.5 nA | 213.8 nA | 223.5 nA | 216.9 nA |
 
-The SKY130 offset figures come instead from `signoff sim signoff/sice_tile_sky130.toml rcd_offset --samples 40` on 2026-12-22, after the bias block gained its sense reset (design note of the bias block). The bench instantiates sice_bias ahead of sice_rcd, so the reset's five devices changed which mismatch draw each detector device takes. Without mismatch the same run gives -3.625, -4.375 and -2.875 mV, within one sweep step of the trip points in the table. The offset row binds at ss_hot on both kits, with 0.36 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 63 ns to spare. SG13G2 has 146 ns there, which is left in hand for its fast crossings (see Crossings).
+The SKY130 offset figures come instead from `signoff sim signoff/sice_tile_sky130.toml rcd_offset --samples 40` on 2026-12-22, after the bias block gained its sense reset (design note of the bias block). The bench instantiates sice_bias ahead of sice_rcd, so the reset's five devices changed which mismatch draw each detector device takes. Without mismatch the same run gives -3.625, -4.375 and -2.875 mV, within one sweep step of the trip points in the table. The offset row binds at ss_hot on both kits, with 0.36 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 41 ns to spare. SG13G2 has 143 ns there, which is left in hand for its fast crossings (see Crossings). On the tile the SKY130 ramp row reads 22 to 24 ns later than on the two cells side by side (-0.003, -0.095 and +0.087 us in a run of the same day), and SG13G2 3 to 4 ns later than the figures of 2026-12-21 on its two cells. The SKY130 trip points of the delay bench's sweep snap to its 0.5 mV steps, so its tt figure on the tile, a step above the cells' figure, moves by less than that step.
 
 ### Offset over mismatch
 
@@ -167,16 +174,16 @@ A negative latest figure is reverse current, and in both kits it stays under the
 
 ### Crossings
 
-The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21. The SKY130 offset columns come instead from the same rcd_offset command on 2026-12-22, after the bias block gained its sense reset (see Results); the SKY130 delay, ramp and stress figures did not move in a run of the same day.
+The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21. The SKY130 offset columns come instead from the same rcd_offset command on 2026-12-22, after the bias block gained its sense reset (see Results); the SKY130 delay, ramp and stress figures on the two cells did not move in a run of the same day. The columns on the tile come from `signoff sim signoff/sice_tile_KIT.toml rcd_delay_tile rcd_ramp --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` on 2026-12-22, on the tile as it is now drawn.
 
-| Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | late_7_us | rcd_stress |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | -6.25, +0.15 mV | -2.75 mV | 0.77 us | +0.202 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | -0.029 us | 71.4% |
-| ff_hot_low | -7.50, -1.30 mV | -4.25 mV | 0.44 us | -0.186 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | +0.447 us (missed) | 61.8% |
-| ff_rhigh | -7.01, -0.52 mV | -3.75 mV | 0.63 us | +0.047 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | +0.272 us (missed) | 63.0% |
-| ss_rlow | -7.02, -0.63 mV | -3.75 mV | 0.54 us | -0.052 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | -0.295 us | 71.1% |
+| Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | on the tile | late_7_us, on the tile | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | on the tile | late_7_us, on the tile | rcd_stress |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | -6.25, +0.15 mV | -2.75 mV | 0.77 us | 0.78 us | +0.225 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | 0.66 us | -0.023 us | 71.4% |
+| ff_hot_low | -7.50, -1.30 mV | -4.25 mV | 0.44 us | 0.45 us | -0.161 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | 0.45 us | +0.450 us (missed) | 61.8% |
+| ff_rhigh | -7.01, -0.52 mV | -3.75 mV | 0.63 us | 0.63 us | +0.069 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | 0.57 us | +0.276 us (missed) | 63.0% |
+| ss_rlow | -7.02, -0.63 mV | -3.75 mV | 0.54 us | 0.56 us | -0.029 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | 0.47 us | -0.292 us | 71.1% |
 
-The offset row, rcd_delay and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.36 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
+The offset row, rcd_delay (on the cells and on the tile) and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.36 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
 
 ### The ramp row
 
@@ -196,7 +203,8 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 ## Open points
 
 - The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings). The trip point's PTAT spread is the cause on SKY130.
-- The offset row's margin at ss_hot is about half a millivolt on both kits, and the sigma of 40 samples moves by about 10% with the order in which the devices draw their mismatch, so a layout change can move the row by that much.
+- The offset row's margin at ss_hot is 0.36 mV on SKY130 and 0.65 mV on SG13G2. The mean and sigma of 40 samples move with the order in which the devices draw their mismatch: the five devices that the bias block's reset added ahead of the detector moved the SKY130 mean by 0.44 to 0.47 mV and its sigma by 6 to 8%. A change to either block can move the row by that much.
+- On the tile the SKY130 ramp row has 41 ns left at ff_cold.
 - Both delay hand checks are listed misses (see Hand checks).
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end apart from the crossings above.
 
@@ -213,3 +221,5 @@ A whole `.ci/run` of both kits on a clean clone of commit d7d8b9d, with an empty
 | faults (mirror_double) | 84 s | 230 s |
 
 SKY130's spec step grew from 476 to 654 s while taking in its 120 offset runs, which the remedy of Offset over mismatch brought from about two CPU hours to about 4 CPU seconds a run. Against the plan's budget table, the SKY130 spec line holds 55 CPU minutes for 360 mismatch runs and the system bench, and the 120 offset runs now take about 8 of them. pytest took 366 s against 396 s in the earlier run, although the offset bench's test now extracts and runs on the extracted netlists. No step has outgrown its line.
+
+Since 2026-12-22 rcd_ramp and rcd_delay_tile run on the tile, which SKY130 extracts with resistance, and rcd_delay_tile also runs at ss_cold. On SKY130 the two benches at tt, ss_hot, ff_cold and ss_cold took 3 min 40 s of wall time and 18.3 CPU minutes in one `signoff sim` of that day, on the tile as now drawn. `signoff run signoff/sice_tile_sky130.toml` on eight cores took 8 min 23 s and 54.7 CPU minutes that day, against 7 min 4 s and 43.0 CPU minutes earlier the same day with these benches on the cells and without the ss_cold row. Together with the peak detector's comparator (doc/peak.md, CI time), this leaves CI over the plan's budget.
