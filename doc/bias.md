@@ -66,6 +66,8 @@ The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples o
 
 **startup** (the project's own row, at most 1000 us)
 
+The figure is the time from the start of a supply ramp, with every node at 0 V, until the core current first reaches half its operating point. After a fast supply ramp the always-on branches first overshoot far above their operating current and settle to it much later than this figure, so the figure is not the time after which the bias is ready.
+
 | Kit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|
 | SKY130 | 6.1 us | 5.9 us | 7.2 us | 993 us |
@@ -82,7 +84,7 @@ The bench powers the extracted sice_tile up, lets the reference run for 300 us, 
 | SKY130 | 0.89 us | 0.96 us | 0.86 us | within 0.02 mV of 0 V |
 | SG13G2 | 0.76 us | 0.87 us | 0.65 us | within 2.1 mV of 0 V |
 
-Both kits restart within the supply's own 1 us return. The SKY130 figures come from `signoff sim signoff/sice_tile_sky130.toml restart --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, which gave the same restart figures as the run of the Results section, and the SG13G2 ones from the same command on its configuration that day.
+Both kits restart within the supply's own 1 us return. As with startup, the outputs overshoot above their earlier current on the way, so the figure says when the reference runs again, not when the bias is ready. The SKY130 figures come from `signoff sim signoff/sice_tile_sky130.toml restart --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, which gave the same restart figures as the run of the Results section, and the SG13G2 ones from the same command on its configuration that day.
 
 **ref_drift** (stretch, at most 500 ppm/C, gates nothing)
 

@@ -24,7 +24,7 @@ sice_rcd adds the parts that face the power stage:
 - mn_iso_n and mn_iso_p, HV NMOS isolation switches from vln and vlp to the comparator input (sense). Their gates swing to vdd only, so sense never rises above vdd less an HV threshold while the drains fly to vmax.
 - Two NOR gates choose the switch: sel_rcd low senses vln and high senses vlp, and with en_rcd low both switches are off.
 - mn_pull, a weak NMOS, holds sense at ground while en_rcd is low.
-- There is no separate input clamp. Sense follows the drain down to -0.80 V at ff_cold, and the input pair's oxide still sees at most 77% of its rating on SKY130 and 72% on SG13G2, because the pair's tail sits only 0.4 V (SG13G2) to 1.0 V (SKY130) above ground. The rcd_stress row checks this at every corner.
+- There is no separate input clamp. Sense follows the drain down to -0.80 V at ff_cold, and the input pair's oxide still sees at most 77% of its rating on SKY130 and 72% on SG13G2, because the pair's tail sits only 0.4 V (SG13G2) to 1.0 V (SKY130) above ground. The rcd_stress row checks this at every corner. While en_rcd is low and a drain sits on its body diode, however, the isolation switch on that side conducts from its drain and pulls sense below ground, so mn_pull's gate oxide then sees more than its rating. The rcd_stress row covers the input pair only.
 
 | Port (sice_rcd) | Dir | Function |
 |---|---|---|
@@ -205,6 +205,7 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 - The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings). The trip point's PTAT spread is the cause on SKY130.
 - The offset row's margin at ss_hot is 0.36 mV on SKY130 and 0.65 mV on SG13G2. The mean and sigma of 40 samples move with the order in which the devices draw their mismatch: the five devices that the bias block's reset added ahead of the detector moved the SKY130 mean by 0.44 to 0.47 mV and its sigma by 6 to 8%. A change to either block can move the row by that much.
 - On the tile the SKY130 ramp row has 41 ns left at ff_cold.
+- While en_rcd is low and a drain sits on its body diode, sense is pulled below ground through that side's isolation switch, and mn_pull's gate oxide sees more than its rating (see Circuit). No row covers it.
 - Both delay hand checks are listed misses (see Hand checks).
 - The burst ranges from about 0.5 to 1.9 uA over the SG13G2 crossings (see the bias block's design note), and the delay row has not been run at the low end apart from the crossings above.
 
