@@ -15,6 +15,11 @@ Vln vln 0 dc 0 pwl(0 -0.03 10u -0.03 40u 0.03 45u 0.03 46u -0.03 60u -0.03 68.57
 
 .nodeset v(xdut.xbias.pg)={vdd-pg_start_drop} v(xdut.xbias.nb)={nb_start}
 
+* As in benches/rcd_offset.sp: a sweep point that needs gmin stepping can settle on the high-value poly model's false
+* root, with deg near -8 kV and rcd_out low far below the trip point. A start near the pair's common source keeps it
+* away.
+.nodeset v(xdut.xrcd.xcomp.deg)={v_tail_load}
+
 .control
 * signoff's start-up file sets ngbehavior=hsa on SKY130, under which every sweep point starts cold and needs gmin
 * stepping. Unset it after parsing, which keeps the mismatch draws, and source a small deck so that ngspice takes

@@ -128,7 +128,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - Medium
      - The earliest trip of the detector (the designed trip point plus the 3-sigma offset, divided by the resistance of the sensed switch) must leave less than (vmax - V_OUT) C_node / t_dead. That is about 0.6 mA on SKY130 and 0.35 mA on SG13G2.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress row.
-     - The detector's earliest trip after extraction is -7.64 mV on SKY130 and -7.35 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.7 and 21.0 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
+     - The detector's earliest trip after extraction is -7.62 mV on SKY130 and -7.35 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.7 and 21.0 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
    * - 17
      - A flip ends with S1 and S2 opening while the bridge is off, after a whole number of microseconds of W. Current left in L_S drives the node up to the PMOS junction clamp. With C_PZ at 14 nF, W = 17 and W = 18 both give 6.14 V (112% of 5.5 V at ff_cold). On SG13G2 an error of 0.4 to 0.6 us gives 3.9 V (119%). The passives of Table I pass only because W = 18 ends 0.08 us before the current crosses zero.
      - High
@@ -140,7 +140,7 @@ Cases 12 to 21 came from two later readings of the plan, the second of which che
      - High
      - R_sense is sized for each kit from both sides. The earliest trip at ff_cold bounds it from below, and the late-trip budget and the efficiency row at ss_hot bound it from above. On SG13G2 it is at least 16 Ohm.
      - The run with -8 mV in series with the detector input, printing the peak of the node at the end of the harvest. The stress and harvest_efficiency rows.
-     - The detector's earliest trip after extraction is -7.64 mV on SKY130 and -7.35 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.7 and 21.0 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
+     - The detector's earliest trip after extraction is -7.62 mV on SKY130 and -7.35 mV on SG13G2, both at ss_hot, and the trip-point budget asks for at least 12.7 and 21.0 Ohm of R_sense (design note of the reverse-current detector). The offset row is met on both kits. The power stage and system bench are not built. Open as brief:case:harvest_end_leftover.
    * - 19
      - With clk stopped through blanking, the comparator is held in reset for the first 100 us or so after a harvest, while the filter output sits on its clamp. The stress row then passes whether or not the clamp keeps the input gate within its rating. Without that protection the gate sees 2.78 V on a 1.95 V oxide (143%).
      - Medium
@@ -218,3 +218,6 @@ Faults found in drawn blocks after their sign-off runs, each with its fix and th
    * - sice_tile, SKY130
      - rcd_load ran 360 um beside rcd_tail to the joining columns, 44 fF between them; the delay read 1.12 us at ss_cold. Both nets now run straight up into the detector.
      - rcd_delay_tile, x_ss_cold_rcd_delay, rcd_ramp
+   * - sice_bias, SKY130
+     - After 1 or 2 us at 0 V at ss_cold the reference stayed off: mp_hold (0.42/2 um) left hold at 1.10 V, too low for mp_detect to lift reset. mp_hold and mp_detect are now shorter, mp_detect wider.
+     - restart, x_ss_cold_restart

@@ -39,8 +39,8 @@ SIZES = {
         "sense_n": {"width": 1000, "length": 20000, "count": 4},
         "kick_inverter": {"p_width": 4000, "p_length": 500, "n_width": 1000, "n_length": 1000},
         "kick": {"width": 2000, "length": 500},
-        "reset": {"hold": (420, 2000), "detect": (420, 500), "release": (420, 1000), "clear": (420, 1000),
-                  "hold_cap": (4000, 4000)},
+        "reset": {"hold": (1000, 500), "detect": (2000, 150), "release": (420, 1000), "clear": (1000, 500),
+                  "hold_cap": (6000, 6000)},
         "inverter": {"p_width": 840, "n_width": 420, "length": 500},
         "switch": {"width": 4000, "length": 500},
     },
@@ -92,10 +92,12 @@ def describe(kit):
     devices.append(Device("mn_kick_inv", n, kick_inverter["n_width"], (kick_inverter["n_length"],), ("sense",), "vss", "kick"))
     devices.append(Device("mn_kick", n, kick["width"], (kick["length"],), ("kick",), "vss", "pg"))
 
-    # sense reset: hold keeps the supply's level less a junction drop while the supply is off, since mp_hold's well is
-    # hold. Once vdd falls below hold by a threshold, mp_detect lifts reset to hold and mn_clear empties sense, so
-    # that the kick sees sense at 0 V when the supply returns, as at a first power-up. mn_release holds reset at
-    # 0 V while vdd is up; hold and reset carry no current then.
+    # sense reset: mp_hold, a PMOS diode whose well is hold, charges hold towards vdd, and mn_hold_cap keeps it while
+    # the supply is off. Once vdd falls below hold by a PMOS threshold, mp_detect lifts reset to hold and mn_clear
+    # empties sense, so that the kick sees sense at 0 V when the supply returns, as at a first power-up. mn_release
+    # holds reset at 0 V while vdd is up; hold and reset carry no current then. mp_hold is short, so that hold charges
+    # close to vdd soon after power-up even at slow and cold, and mp_detect is wide and short, so that reset passes
+    # mn_clear's threshold before the falling supply reaches 0 V there.
     reset = sizes.get("reset")
     if reset:
         def one(name, role, gate, source, drain, body=None):

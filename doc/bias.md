@@ -14,11 +14,13 @@ The start-up has no static path once the core runs. While no current flows and s
 
 The kick fires only if sense is below the kick inverter's threshold when the supply comes up. The four long diodes pass almost nothing at a few hundred millivolts, so they cannot empty sense while the supply is off. Without help, mp_sense's drain junction to its well leaves sense at 0.3 to 0.4 V, and the returning supply lifts it above the threshold through the routes beside it (on SKY130, 20 fF to en_rcd_b and 18 fF to kick in Magic's extraction of the tile). On SKY130 a reset therefore empties sense while the supply is off:
 
-- hold is the n-well of mp_hold and mp_detect. It charges through mp_hold's source junction to about a junction drop below vdd, and mn_hold_cap (4/4 um of NMOS gate) keeps it while vdd is off.
-- Once vdd falls below hold by a PMOS threshold, mp_detect lifts reset to hold, and mn_clear pulls sense to 0 V. reset stays up until the returning supply passes an NMOS threshold, when mn_release takes it back to 0 V.
+- hold is the n-well of mp_hold and mp_detect. mp_hold, a PMOS diode of 1/0.5 um, charges it towards vdd, and mn_hold_cap (6/6 um of NMOS gate) keeps it while vdd is off.
+- Once vdd falls below hold by a PMOS threshold, mp_detect (2/0.15 um) lifts reset to hold, and mn_clear (1/0.5 um) pulls sense to 0 V. reset stays up until the returning supply passes an NMOS threshold, when mn_release takes it back to 0 V.
 - While vdd is up, mp_detect's gate is above its source, so hold and reset carry only leakage, and mn_clear is off.
 
-The kick thus finds sense near 0 V after an interruption, as at the first power-up. On SG13G2 sense is already within 11 mV of 0 V when the supply returns, at every corner that we ran, so that kit has no reset. The project row restart holds the start-up to this on both kits (see Results).
+The sizes are set by slow and cold, where the PMOS threshold is highest. There the diode's current falls off steeply below its threshold, so hold creeps up slowly after power-up: in the extracted tile at ss_cold it sits at 1.13 V, 0.49 V below vdd, 300 us after power-up. The falling supply pulls it down to 0.97 V through the routes, and the wide, short mp_detect still lifts reset to that level by the time vdd reaches 0 V, well above mn_clear's threshold. At tt hold sits at 1.45 V and reset reaches 1.06 V. These levels come from a copy of benches/restart.sp that also prints hold and reset, run outside the repository with `signoff sim` on the extracted tile on 2026-12-22. The same deck with 0.1 us supply edges, also outside the repository, found sense at 0 V after 0.2, 0.5 and 1 us at 0 V at ss_cold, and the reference running again after each. The kit's model matters here: with the source area and perimeter (as, ps) that the extraction gives it, the lone diode passes 1.4 pA at 0.42 V of gate drive at ss and -40 C, against 46 nA with none, as the schematic netlist gives it (a DC run of the one device outside the repository, 2026-12-22). Only the extracted netlist therefore shows the level of hold.
+
+The kick thus finds sense near 0 V after every interruption that was run, from 1 us at 0 V upwards (see Results and Crossings), as at the first power-up. On SG13G2 sense is already within 11 mV of 0 V when the supply returns, at every corner that we ran, so that kit has no reset. The project row restart holds the start-up to this on both kits (see Results).
 
 ## Distribution
 
@@ -40,14 +42,14 @@ The array is one unit-finger mirror of 48 fingers plus a dummy finger at each en
 
 ## Results
 
-Every figure below is after extraction, by Magic (RC) on SKY130 and by klayout-pex (capacitance only) on SG13G2. The specification's corners come from `make signoff` on 2026-12-20, which ran `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` side by side on this 8-core machine. Both ended SIGNOFF OPEN, with lock, drc, lvs, pex, faults and the rows below passing. The SKY130 figures of bias_mismatch, startup and restart come instead from `signoff run signoff/sice_tile_sky130.toml` on 2026-12-22, on the block with its sense reset drawn; its iq figures are those above. The SG13G2 corners are tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, and ff_cold at 1.32 V and -40 C.
+Every figure below is after extraction, by Magic (RC) on SKY130 and by klayout-pex (capacitance only) on SG13G2. The specification's corners come from `make signoff` on 2026-12-22, which ran `signoff run signoff/sice_tile_sky130.toml` and `signoff run signoff/sice_tile_sg13g2.toml` side by side on this 8-core machine, on the block with the sense reset's present sizes. SG13G2 ended SIGNOFF OPEN. SKY130 ended SIGNOFF FAIL only because the pending row of x_ss_cold_restart had nothing left to hold, and that row was then removed. On both kits lock, drc, lvs, pex, faults and the rows below passed. The SG13G2 corners are tt at 1.2 V and 27 C, ss_hot at 1.08 V and 85 C, and ff_cold at 1.32 V and -40 C.
 
 **iq** (sice_tile with en_rcd low, at most 500 nA)
 
 | Kit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|
-| SKY130 | 200.0 nA | 204.9 nA | 188.4 nA | 295 nA |
-| SG13G2 | 210.8 nA | 217.2 nA | 213.4 nA | 283 nA |
+| SKY130 | 200.0 nA | 204.9 nA | 188.5 nA | 295 nA |
+| SG13G2 | 213.8 nA | 223.5 nA | 216.9 nA | 277 nA |
 
 **bias_mismatch** (within 6%, mean and 3 sigma of 40 fixed-seed samples)
 
@@ -55,14 +57,14 @@ The figure of a sample is the signed error of the branch farthest from its nomin
 
 | Kit | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Smallest margin | Worst branch (osc / pgen / tail / load) | Core current |
 |---|---|---|---|---|---|---|---|---|
-| SKY130 | tt | -0.04% | 0.97% | -2.95% | +2.88% | 3.05% | 18 / 11 / 3 / 8 | 96.8 to 103.1 nA |
-| SKY130 | ss_hot | -0.01% | 0.84% | -2.54% | +2.52% | 3.46% | 18 / 11 / 3 / 8 | 99.6 to 105.1 nA |
-| SKY130 | ff_cold | -0.04% | 1.22% | -3.71% | +3.63% | 2.29% | 18 / 11 / 3 / 8 | 90.4 to 98.0 nA |
-| SG13G2 | tt | +0.27% | 0.89% | -2.40% | +2.94% | 3.06% | 16 / 13 / 8 / 3 | 97.0 to 105.2 nA |
-| SG13G2 | ss_hot | +0.45% | 0.73% | -1.74% | +2.64% | 3.36% | 18 / 16 / 3 / 3 | 103.6 to 110.9 nA |
-| SG13G2 | ff_cold | +0.43% | 1.12% | -2.94% | +3.80% | 2.20% | 16 / 14 / 5 / 5 | 89.0 to 98.6 nA |
+| SKY130 | tt | -0.24% | 0.94% | -3.05% | +2.57% | 2.95% | 17 / 11 / 7 / 5 | 97.5 to 103.4 nA |
+| SKY130 | ss_hot | -0.16% | 0.82% | -2.62% | +2.31% | 3.38% | 17 / 10 / 8 / 5 | 100.1 to 105.3 nA |
+| SKY130 | ff_cold | -0.30% | 1.18% | -3.84% | +3.24% | 2.16% | 17 / 11 / 7 / 5 | 91.4 to 98.2 nA |
+| SG13G2 | tt | +0.27% | 0.89% | -2.40% | +2.94% | 3.06% | 16 / 13 / 8 / 3 | 95.8 to 105.3 nA |
+| SG13G2 | ss_hot | +0.44% | 0.74% | -1.78% | +2.65% | 3.35% | 17 / 17 / 3 / 3 | 102.3 to 111.0 nA |
+| SG13G2 | ff_cold | +0.43% | 1.12% | -2.93% | +3.80% | 2.20% | 16 / 14 / 5 / 5 | 87.6 to 98.7 nA |
 
-The worst branch is one of the two-unit branches in 29 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The mean is the systematic part. On SKY130 every output's mean lies within 0.11% of its share, and on SG13G2 0.1 to 0.3% above it. Both kits leave at least 2.2% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 to 1.26 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
+The worst branch is one of the two-unit branches in 27 to 34 of the 40 samples on either kit, as their smaller gate area predicts. The nominal netlist without mismatch puts every SKY130 output within 0.02% of its share (`signoff sim` of the bias bench at tt and ff_cold with `--samples 0`, 2026-12-22), so the systematic part is small. The SKY130 sample means, -0.29 to +0.02% per output, are thus mostly the draws' own spread: with 40 samples the mean of an output is known to within about 0.08 to 0.17% (one sigma), and the draws fall on other devices whenever the extraction orders its devices differently. On SG13G2 the outputs' means lie +0.09 to +0.30% above their shares; no run without mismatch was made there. Both kits leave at least 2.1% of margin, at ff_cold in each case. In weak inversion a threshold mismatch gives a current error of dVt / (n Ut), so the spread grows as Ut falls. On both kits the sigma at ff_cold (-40 C) is 1.25 to 1.26 times the one at tt, close to the ratio of Ut between 27 C and -40 C, which is 1.29. The SG13G2 figures rest on the kit's own matching coefficients in its mismatch model cards, because the process specification publishes none.
 
 **startup** (the project's own row, at most 1000 us)
 
@@ -70,21 +72,21 @@ The figure is the time from the start of a supply ramp, with every node at 0 V, 
 
 | Kit | tt | ss_hot | ff_cold | Smallest margin |
 |---|---|---|---|---|
-| SKY130 | 6.1 us | 5.9 us | 7.2 us | 993 us |
-| SG13G2 | 4.9 us | 5.8 us | 4.2 us | 994 us |
+| SKY130 | 6.1 us | 6.0 us | 6.5 us | 993 us |
+| SG13G2 | 5.0 us | 5.9 us | 4.3 us | 994 us |
 
-SKY130 also keeps the row x_ss_cold_startup in CI, at 8.6 us in the same run (see Crossings).
+SKY130 also keeps the row x_ss_cold_startup in CI, at 8.5 us in the same run (see Crossings).
 
 **restart** (the project's own row on the tile, at most 1000 us)
 
-The bench powers the extracted sice_tile up, lets the reference run for 300 us, takes vdd to 0 V for 5 us and, in a second run, for 200 us, and returns it in 1 us. osc and pgen are loaded by resistors that set their bench voltage at 50 nA, so the loads collapse with the supply. The figure is the time from the supply leaving 0 V until both outputs stay above half of their current before the fall, the later of the two interruptions. The bench also prints sense as the supply leaves 0 V.
+The bench powers the extracted sice_tile up, lets the reference run for 300 us, takes vdd to 0 V in 1 us, keeps it there for 1, 2, 5 or 200 us (one run each), and returns it in 1 us. osc and pgen are loaded by resistors that set their bench voltage at 50 nA, so the loads collapse with the supply. The figure is the time from the supply leaving 0 V until both outputs stay above half of their current before the fall, the latest over the four interruptions. The bench also prints sense as the supply leaves 0 V.
 
 | Kit | tt | ss_hot | ff_cold | sense as the supply returns |
 |---|---|---|---|---|
-| SKY130 | 0.89 us | 0.96 us | 0.86 us | within 0.02 mV of 0 V |
-| SG13G2 | 0.76 us | 0.87 us | 0.65 us | within 2.1 mV of 0 V |
+| SKY130 | 0.90 us | 0.97 us | 0.86 us | within 0.08 mV of 0 V |
+| SG13G2 | 0.76 us | 0.87 us | 0.65 us | within 2.2 mV of 0 V |
 
-Both kits restart within the supply's own 1 us return. As with startup, the outputs overshoot above their earlier current on the way, so the figure says when the reference runs again, not when the bias is ready. The SKY130 figures come from `signoff sim signoff/sice_tile_sky130.toml restart --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, which gave the same restart figures as the run of the Results section, and the SG13G2 ones from the same command on its configuration that day.
+Both kits restart within about the supply's own 1 us return. As with startup, the outputs overshoot above their earlier current on the way, so the figure says when the reference runs again, not when the bias is ready. SKY130 also keeps the row x_ss_cold_restart in CI, at 1.11 us in the same run (see Crossings).
 
 **ref_drift** (stretch, at most 500 ppm/C, gates nothing)
 
@@ -105,14 +107,14 @@ The mirror_double fault (tests/faults/mirror_double.patch) gives osc twice its f
 
 ## Crossings
 
-The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.toml BENCH --corner CORNER`, for the bias (with `--samples 40`), iq and startup benches, on the extracted netlists: on SG13G2 on 2026-12-20, and on SKY130 on 2026-12-22 with the sense reset drawn (`signoff sim signoff/sice_tile_sky130.toml bias iq startup --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40`). The corners are each kit's own, in its configuration. The passives column gives the resistor and capacitor corner.
+The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.toml BENCH --corner CORNER`, for the bias (with `--samples 40`), iq and startup benches, on the extracted netlists: on SG13G2 on 2026-12-20, and on SKY130 on 2026-12-22 with the sense reset's present sizes (`signoff sim signoff/sice_tile_sky130.toml bias iq startup --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40`). The corners are each kit's own, in its configuration. The passives column gives the resistor and capacitor corner.
 
 | Kit | Corner | Process, temperature, vdd, passives | iq | bias_mismatch (mean - 3 sigma, mean + 3 sigma) | startup |
 |---|---|---|---|---|---|
-| SKY130 | ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.82%, +3.63% | 8.6 us |
-| SKY130 | ff_hot_low | ff, 85 C, 1.62 V, low | 279.7 nA | -2.50%, +2.47% | 5.9 us |
-| SKY130 | ff_rhigh | ff, 27 C, 1.8 V, high | 173.5 nA | -2.97%, +2.90% | 6.2 us |
-| SKY130 | ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -2.93%, +2.85% | 6.4 us |
+| SKY130 | ss_cold | ss, -40 C, 1.62 V, high | 133.8 nA | -3.91%, +3.27% | 8.5 us |
+| SKY130 | ff_hot_low | ff, 85 C, 1.62 V, low | 280.1 nA | -2.59%, +2.20% | 5.9 us |
+| SKY130 | ff_rhigh | ff, 27 C, 1.8 V, high | 173.6 nA | -3.07%, +2.59% | 6.3 us |
+| SKY130 | ss_rlow | ss, 27 C, 1.8 V, low | 236.1 nA | -3.03%, +2.55% | 6.3 us |
 | SG13G2 | ss_cold | ss, -40 C, 1.08 V, wcs | 102.4 nA | -3.88%, +3.52% | 6.6 us |
 | SG13G2 | ff_hot_low | ff, 85 C, 1.08 V, bcs | 416.4 nA | -1.37%, +2.53% | 6.4 us |
 | SG13G2 | ff_rhigh | ff, 27 C, 1.2 V, wcs | 194.8 nA | -2.45%, +3.08% | 4.2 us |
@@ -120,16 +122,16 @@ The crossings were run once outside CI with `signoff sim signoff/sice_tile_KIT.t
 
 Every row holds at every crossing, and the reference starts from zero current at each. On SKY130, ss_cold is where the first start-up failed (see Design history), so it keeps the row x_ss_cold_startup in CI. On SG13G2, iq is highest at ff_hot_low, where the eight always-on units carry about 49 nA each and leakage adds about 27 nA, which leaves 84 nA to the limit. The SG13G2 core current spans 48 to 54 nA at ss_cold and 184 to 196 nA at ff_hot_low over the 40 samples, so the detector's 1 uA burst ranges from about 0.5 to 1.9 uA over the crossings. The detector's delay row has to hold at the low end of that range.
 
-The start-up was also run over mismatch on SKY130, outside CI: the same SKY130 command gave every one of the 40 samples a start, in 5.5 to 7.1 us at ff_hot_low, ff_rhigh and ss_rlow and in 8.4 to 9.4 us at ss_cold. The bench goes straight to gmin stepping for its operating point (which sets its target current), because ngspice's first Newton steps overflowed in the poly resistor's voltage term in one ff_cold sample of an earlier run.
+The start-up was also run over mismatch on SKY130, outside CI: the same SKY130 command gave every one of the 40 samples a start, in 5.6 to 7.1 us at ff_hot_low, ff_rhigh and ss_rlow and in 8.4 to 9.5 us at ss_cold. The bench goes straight to gmin stepping for its operating point (which sets its target current), because ngspice's first Newton steps overflowed in the poly resistor's voltage term in one ff_cold sample of an earlier run.
 
-The restart row was run at the crossings with `signoff sim signoff/sice_tile_KIT.toml restart --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22 (on SKY130 in the run of the Results section).
+The restart row was run at the crossings with `signoff sim signoff/sice_tile_KIT.toml restart --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, with the bench's four interruptions. The SKY130 figure at ss_cold is that of the row x_ss_cold_restart in the run of the Results section, and the other SKY130 crossings ran with `--corner ff_hot_low,ff_rhigh,ss_rlow` on the same layout.
 
 | Kit | ss_cold | ff_hot_low | ff_rhigh | ss_rlow | sense as the supply returns |
 |---|---|---|---|---|---|
-| SKY130 | 1.10 us | 0.94 us | 0.88 us | 0.91 us | 68 mV after 5 us at ss_cold, within 0.02 mV of 0 V otherwise |
-| SG13G2 | 0.83 us | 0.72 us | 0.69 us | 0.81 us | within 11 mV of 0 V |
+| SKY130 | 1.11 us | 0.94 us | 0.88 us | 0.92 us | within 0.08 mV of 0 V |
+| SG13G2 | 0.80 us | 0.71 us | 0.69 us | 0.80 us | within 11 mV of 0 V |
 
-At ss_cold the SKY130 reset leaves sense at 68 mV after 5 us at 0 V and near 0 V after 200 us, and the kick still fires. We have not traced which part of the reset is slower there.
+ss_cold is where the reset's margin is least on SKY130 (see Reference), so it keeps the row x_ss_cold_restart in CI.
 
 ## SG13G2
 
@@ -145,7 +147,7 @@ The SG13G2 block has the same branches, ratios and floorplan as on SKY130, with 
 | mp_sense | 1/20 um | 1/2 um | It must hold sense within about 20 mV of vdd against the stack's leakage at ff and 85 C. |
 | Kick inverter, P and N | 4/0.5 and 1/1 um | 2/0.5 and 1/8 um | The long NMOS gate is the capacitance that holds sense low while the supply ramps. |
 | mn_kick, enable inverter | 2/0.5, 0.84 and 0.42/0.5 um | 0.3/0.13, 0.6 and 0.3/0.13 um | Minimum length leaks least at ff and 85 C (0.4 nA against 25 nA for a 2/0.5 um kick). |
-| Sense reset | mp_hold 0.42/2, mp_detect 0.42/0.5, mn_release and mn_clear 0.42/1, mn_hold_cap 4/4 um | none | SG13G2's sense is already within 11 mV of 0 V when the supply returns (see Results). |
+| Sense reset | mp_hold 1/0.5, mp_detect 2/0.15, mn_release 0.42/1, mn_clear 1/0.5, mn_hold_cap 6/6 um | none | SG13G2's sense is already within 11 mV of 0 V when the supply returns (see Results). |
 
 At 1.2 V the unit carries about 25 nA at tt, so the burst is 1 uA as on SKY130. The bench loads differ because the SG13G2 consumers will sit lower: osc and pgen at 0.3 V (an NMOS diode at two units), tail at 0.5 V (the source of a PMOS pair whose gates are at 0 V), and load at vdd/2. In the sizing study every branch held 1% of its ratio from 0 V up to 0.94 V at ss_hot and 1.08 V.
 
@@ -194,8 +196,8 @@ A whole `.ci/run` of both kits on a clean clone of commit 98c0a92, with an empty
 | spec | 586 s | 165 s |
 | faults (mirror_double) | 260 s | 239 s |
 
-The SG13G2 spec check grew from 65 s to 165 s with its 120 mismatch runs, and its fault copy rebuilds the kit and runs klayout-pex again before repeating them. SKY130's spec check took 380 s in the two-core run of the previous step and 586 s here, because it now shares the two cores with SG13G2's mismatch runs for longer. The `make signoff` run of the Results section, on eight cores, took 4 min 18 s of wall time and 27 CPU minutes.
+The SG13G2 spec check grew from 65 s to 165 s with its 120 mismatch runs, and its fault copy rebuilds the kit and runs klayout-pex again before repeating them. SKY130's spec check took 380 s in the two-core run of the previous step and 586 s here, because it now shares the two cores with SG13G2's mismatch runs for longer. The `make signoff` run of the Results section (2026-12-22), on eight cores, took 11 min 33 s of wall time and 79 CPU minutes for both kits and every block that they now hold; SKY130's spec check took 677 s of it.
 
-The restart row, added on 2026-12-22, runs two transients of about 1.5 ms on the RC-extracted tile at each corner. `signoff sim signoff/sice_tile_sky130.toml restart startup --corner tt,ss_hot,ff_cold` took 2 min 55 s of wall time and 8.5 CPU minutes on this machine that day, nearly all of it restart; the same restart runs on SG13G2 take about 1 CPU minute.
+The restart bench runs four transients of about 1.6 ms on the RC-extracted tile at each corner, and on SKY130 at four corners (the rows restart and x_ss_cold_restart). One SKY130 corner takes about 5 CPU minutes: `signoff sim signoff/sice_tile_sky130.toml restart --corner ss_cold` took 5 min 5 s on 2026-12-22, and the three other crossings 14 min 17 s of CPU together. The restart rows thus take about 20 CPU minutes of SKY130's spec check. SG13G2's restart runs at all seven of its corners took 3 min 12 s of CPU.
 
-The architecture's budget table gives 55 CPU minutes to SKY130's spec check, 10 to its faults and 35 to all of SG13G2's checks and faults, 115 in all for a run of 60 minutes on two cores. The bias block and its fault now use 27 CPU minutes on both kits together, which leaves about 40 minutes of the hour for the blocks still to come.
+The architecture's budget table gives 55 CPU minutes to SKY130's spec check, 10 to its faults and 35 to all of SG13G2's checks and faults, 115 in all for a run of 60 minutes on two cores. The run of the Results section took 79 of those 115 CPU minutes, with the peak detector's other parts, the power stage and the system bench still to come, so the budget will not hold as the blocks stand (the peak detector's design note, CI time, gives the run that is over it).

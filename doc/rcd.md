@@ -135,8 +135,8 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 
 | Row | Limit | SKY130 tt | ss_hot | ff_cold | SG13G2 tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| rcd_offset, mean less and plus 3 sigma | within 8 mV | -7.04, -0.57 mV | -7.64, -1.31 mV | -6.24, +0.06 mV | -6.62, -1.77 mV | -7.35, -2.45 mV | -5.99, -1.07 mV |
-| Mean and sigma of the offset | | -3.81, 1.08 mV | -4.47, 1.06 mV | -3.09, 1.05 mV | -4.20, 0.81 mV | -4.90, 0.82 mV | -3.53, 0.82 mV |
+| rcd_offset, mean less and plus 3 sigma | within 8 mV | -6.97, -0.63 mV | -7.62, -1.27 mV | -6.22, +0.05 mV | -6.62, -1.77 mV | -7.35, -2.45 mV | -5.99, -1.07 mV |
+| Mean and sigma of the offset | | -3.80, 1.06 mV | -4.44, 1.06 mV | -3.09, 1.04 mV | -4.20, 0.81 mV | -4.90, 0.82 mV | -3.53, 0.82 mV |
 | rcd_delay, slower edge | at most 1 us | 0.56 us | 0.71 us | 0.53 us | 0.51 us | 0.58 us | 0.44 us |
 | Falling and rising edge | | 0.56, 0.56 us | 0.58, 0.71 us | 0.53, 0.45 us | 0.34, 0.51 us | 0.34, 0.58 us | 0.31, 0.44 us |
 | Trip point (DC, no mismatch) | | -3.75 mV | -4.25 mV | -2.75 mV | -4.18 mV | -4.76 mV | -3.34 mV |
@@ -148,7 +148,7 @@ The figures below are after extraction (Magic on SKY130, klayout-pex on SG13G2),
 | rcd_stress (own row) | at most 100% | 71.6% | 66.8% | 76.4% | 67.0% | 65.9% | 66.7% |
 | iq (tile) | at most 500 nA | 200.0 nA | 204.9 nA | 188.5 nA | 213.8 nA | 223.5 nA | 216.9 nA |
 
-The SKY130 offset figures come instead from `signoff sim signoff/sice_tile_sky130.toml rcd_offset --samples 40` on 2026-12-22, after the bias block gained its sense reset (design note of the bias block). The bench instantiates sice_bias ahead of sice_rcd, so the reset's five devices changed which mismatch draw each detector device takes. Without mismatch the same run gives -3.625, -4.375 and -2.875 mV, within one sweep step of the trip points in the table. The offset row binds at ss_hot on both kits, with 0.36 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 41 ns to spare. SG13G2 has 143 ns there, which is left in hand for its fast crossings (see Crossings). On the tile the SKY130 ramp row reads 22 to 24 ns later than on the two cells side by side (-0.003, -0.095 and +0.087 us in a run of the same day), and SG13G2 3 to 4 ns later than the figures of 2026-12-21 on its two cells. The SKY130 trip points of the delay bench's sweep snap to its 0.5 mV steps, so its tt figure on the tile, a step above the cells' figure, moves by less than that step.
+The SKY130 offset figures come instead from the `make signoff` run of 2026-12-22 that the design note of the bias block names, with the sense reset's present sizes. The bench instantiates sice_bias ahead of sice_rcd, so the reset's devices and their order in the extracted netlist decide which mismatch draw each detector device takes. Without mismatch (`signoff sim` of rcd_offset with `--samples 0`, that day) the bench gives -3.625, -4.375 and -2.875 mV, within one sweep step of the trip points in the table. The offset row binds at ss_hot on both kits, with 0.38 mV to spare on SKY130 and 0.65 mV on SG13G2. The same commands on the same circuits an hour earlier gave SG13G2 figures that differ from these by up to 0.05 mV, after klayout-pex had extracted the cells again, so its extraction is not repeatable to the last digit. The SKY130 figures were identical. The SKY130 ramp row binds at ff_cold with 41 ns to spare. SG13G2 has 143 ns there, which is left in hand for its fast crossings (see Crossings). On the tile the SKY130 ramp row reads 22 to 24 ns later than on the two cells side by side (-0.003, -0.095 and +0.087 us in a run of the same day), and SG13G2 3 to 4 ns later than the figures of 2026-12-21 on its two cells. The SKY130 trip points of the delay bench's sweep snap to its 0.5 mV steps, so its tt figure on the tile, a step above the cells' figure, moves by less than that step.
 
 ### Offset over mismatch
 
@@ -158,7 +158,7 @@ Four things in the bench keep a run honest:
 
 - signoff's start-up file sets `ngbehavior=hsa` on SKY130. Under it ngspice solves every point of a DC sweep afresh, which here needed gmin stepping at every point and took 33 to 48 CPU seconds a run. The bench unsets the setting after the netlist has been read and sources `benches/settings.sp`, so that ngspice takes the change up, and then returns to its own circuit (`setcirc 2`). The mismatch draws are made while the netlist is read, so they stay those of the hs reading. Within one reading both ways give the same trip point, to the sweep's step, on the sample that we compared, and continuation from point to point cut the run to about 3 s. The behaviour is undocumented, so `tests/test_rcd_offset_bench.py` checks that the sweep still needs no more than five gmin steppings and that, without the remedy, ngspice still starts nearly every point cold. The same three lines sit in rcd_delay and rcd_ramp.
 - The kit's xhigh_po model lowers its resistance with the voltage across it and turns negative past a few tens of volts. In one SKY130 sample at ff_cold a Newton step from one sweep point to the next settled on a root with r_offset's inner node at -9.7 kV, where the comparator no longer follows its input, and the bench printed -17.6 mV. `.option itl2=20` stops such a step, and ngspice then solves that point again by stepping gmin, which found the real solution (-3.9 mV) in that sample.
-- The sweep's first point starts cold, with gmin stepping. In one SKY130 sample at tt that stepping settled on the same kind of root, with deg at -9.0 kV and rcd_out low from the first point, so the measure found no fall and the run failed. A nodeset of deg at the tail branch's bench voltage now starts that point near the circuit's own solution, and the sample reads -2.62 mV, as a sweep from -60 mV gives without the nodeset.
+- The sweep's first point starts cold, with gmin stepping. In one SKY130 sample at tt that stepping settled on the same kind of root, with deg at -9.0 kV and rcd_out low from the first point, so the measure found no fall and the run failed. A nodeset of deg at the tail branch's bench voltage now starts that point near the circuit's own solution, and the sample reads -2.62 mV, as a sweep from -60 mV gives without the nodeset. rcd_ramp and rcd_delay_tile, whose coarse sweeps met the same root at SKY130 tt with deg near -8 kV, carry the same nodeset.
 - The measure looks for the fall only between -17 and +5 mV. A fall at the sweep's ends means that a point settled off the circuit's own solution, and the run then fails instead of printing that point.
 
 ### Trip-point budget
@@ -167,23 +167,23 @@ Four things in the bench keep a run honest:
 
 | Kit | Corners given | Earliest trip | Least R_sense | At 10 or 16 Ohm, earliest and latest | At 20 or 30 Ohm |
 |---|---|---|---|---|---|
-| SKY130 | tt, ss_hot, ff_cold | -7.64 mV at ss_hot | 12.7 Ohm | +0.76 mA, -0.29 mA at 10 Ohm (ss_hot) | +0.38 mA, -0.35 mA at 20 Ohm (ss_hot) |
+| SKY130 | tt, ss_hot, ff_cold | -7.62 mV at ss_hot | 12.7 Ohm | +0.76 mA, -0.29 mA at 10 Ohm (ss_hot) | +0.38 mA, -0.35 mA at 20 Ohm (ss_hot) |
 | SG13G2 | tt, ss_hot, ff_cold | -7.35 mV at ss_hot | 21.0 Ohm | +0.46 mA, -0.09 mA at 16 Ohm (ss_hot) | +0.25 mA, -0.16 mA at 30 Ohm (ss_hot) |
 
-A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.7 Ohm on SKY130 and 21.0 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.64 mV over 0.60 mA is 12.7 Ohm and 7.35 mV over 0.35 mA is 21.0 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
+A negative latest figure is reverse current, and in both kits it stays under the 1% bound (0.96 and 0.61 mA), because the lag and the logic delay are shorter than the 1.4 us that the bound allows. The late side therefore sets no upper limit on R_sense here, and the efficiency row will. The early side asks for at least 12.7 Ohm on SKY130 and 21.0 Ohm on SG13G2, both at ss_hot (the first offset run asked for 15.3 and 29 Ohm). As a check by hand, 7.62 mV over 0.60 mA is 12.7 Ohm and 7.35 mV over 0.35 mA is 21.0 Ohm. The power stage will redo this budget with each node's extracted capacitance and its own vmax per corner.
 
 ### Crossings
 
-The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21. The SKY130 offset columns come instead from the same rcd_offset command on 2026-12-22, after the bias block gained its sense reset (see Results); the SKY130 delay, ramp and stress figures on the two cells did not move in a run of the same day. The columns on the tile come from `signoff sim signoff/sice_tile_KIT.toml rcd_delay_tile rcd_ramp --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` on 2026-12-22, on the tile as it is now drawn.
+The crossings were run once outside CI on the extracted netlists of a working copy whose circuits are those of commit f3aeed2 and of Results, with `signoff sim signoff/sice_tile_KIT.toml rcd_offset --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 40` and `signoff sim signoff/sice_tile_KIT.toml rcd_delay rcd_ramp rcd_stress --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` for each kit on 2026-12-21. The SKY130 offset columns come instead from the same rcd_offset command on 2026-12-22, with the sense reset's present sizes (see Results); at ss_rlow one of its 40 samples gave no value (see Open points), so that column holds the other 39; the SKY130 delay, ramp and stress figures on the two cells did not move in a run of the same day. The columns on the tile come from `signoff sim signoff/sice_tile_KIT.toml rcd_delay_tile rcd_ramp --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow` on 2026-12-22, on the tile as it is now drawn.
 
 | Corner | SKY130 offset, mean less and plus 3 sigma | trip | rcd_delay | on the tile | late_7_us, on the tile | rcd_stress | SG13G2 offset, mean less and plus 3 sigma | trip | rcd_delay | on the tile | late_7_us, on the tile | rcd_stress |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold | -6.25, +0.15 mV | -2.75 mV | 0.77 us | 0.78 us | +0.225 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | 0.66 us | -0.023 us | 71.4% |
-| ff_hot_low | -7.50, -1.30 mV | -4.25 mV | 0.44 us | 0.45 us | -0.161 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | 0.45 us | +0.450 us (missed) | 61.8% |
-| ff_rhigh | -7.01, -0.52 mV | -3.75 mV | 0.63 us | 0.63 us | +0.069 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | 0.57 us | +0.276 us (missed) | 63.0% |
-| ss_rlow | -7.02, -0.63 mV | -3.75 mV | 0.54 us | 0.56 us | -0.029 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | 0.47 us | -0.292 us | 71.1% |
+| ss_cold | -6.27, +0.19 mV | -2.75 mV | 0.77 us | 0.78 us | +0.225 us (missed) | 78.0% | -6.39, -1.54 mV | -3.76 mV | 0.65 us | 0.66 us | -0.023 us | 71.4% |
+| ff_hot_low | -7.46, -1.28 mV | -4.25 mV | 0.44 us | 0.45 us | -0.161 us | 65.6% | -2.52, +3.11 mV | +0.47 mV | 0.45 us | 0.45 us | +0.450 us (missed) | 61.8% |
+| ff_rhigh | -6.99, -0.52 mV | -3.75 mV | 0.63 us | 0.63 us | +0.069 us | 70.0% | -5.00, +0.18 mV | -2.27 mV | 0.56 us | 0.57 us | +0.276 us (missed) | 63.0% |
+| ss_rlow | -7.06, -0.62 mV (39 samples) | -3.75 mV | 0.54 us | 0.56 us | -0.029 us | 73.3% | -7.42, -2.47 mV | -4.76 mV | 0.47 us | 0.47 us | -0.292 us | 71.1% |
 
-The offset row, rcd_delay (on the cells and on the tile) and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.36 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
+The offset row, rcd_delay (on the cells and on the tile) and rcd_stress hold at every crossing on both kits, including ss_cold, where the burst is about half its typical value. The ramp row misses where the trip point sits closest to ground: at ss_cold on SKY130, and at the two fast crossings on SG13G2. On SG13G2 the trip point at ff_hot_low rises above ground, where mn_swing's leakage into d1 is largest (see Sizes). All three misses are smaller than in the first offset run (+0.269, +0.722 and +0.527 us), and they stay listed under the crossings rows of signoff/pending. Moving the SKY130 trip point down by the 0.36 mV that ss_cold lacks would cost about 0.55 mV of the 0.38 mV that the offset row has left at ss_hot, so a trip point that moves less over temperature is what would mend them. With the first mn_swing (0.3/1 um) on SG13G2, the trip point at ff_hot_low was +45.5 mV (2026-12-20), which is why that device is now 0.3/10 um.
 
 ### The ramp row
 
@@ -203,7 +203,8 @@ Finding 3 of the design review gives 1.4 us of lateness in all at 1% reverse cha
 ## Open points
 
 - The ramp row misses at ss_cold on SKY130 and at ff_hot_low and ff_rhigh on SG13G2 (see Crossings). The trip point's PTAT spread is the cause on SKY130.
-- The offset row's margin at ss_hot is 0.36 mV on SKY130 and 0.65 mV on SG13G2. The mean and sigma of 40 samples move with the order in which the devices draw their mismatch: the five devices that the bias block's reset added ahead of the detector moved the SKY130 mean by 0.44 to 0.47 mV and its sigma by 6 to 8%. A change to either block can move the row by that much.
+- The offset row's margin at ss_hot is 0.38 mV on SKY130 and 0.65 mV on SG13G2. The mean and sigma of 40 samples move with the order in which the devices draw their mismatch: the five devices that the bias block's reset added ahead of the detector moved the SKY130 mean by 0.44 to 0.47 mV and its sigma by 6 to 8%, and resizing them moved it again by up to 0.03 mV. A change to either block can move the row by that much.
+- In the SKY130 crossing run of rcd_offset at ss_rlow, sample 32 gave no value. Its sweep's first point came out with pg at 1.16 V, nb at 0.17 V and sense at 1.43 V, and the second point settled on a false root of the bias core with pg at -0.75 V, where rcd_out stays low over the whole sweep, so the bench's measure found no trip and the run failed as it should. The same deck with `itl2` at 10 or 100 in place of 20 finds the bias core's real point (pg 0.76 V, nb 0.47 V). The bench keeps 20, which the whole set of CI samples was run with; the sample stays a listed miss of the crossing run, which is outside CI.
 - On the tile the SKY130 ramp row has 41 ns left at ff_cold.
 - While en_rcd is low and a drain sits on its body diode, sense is pulled below ground through that side's isolation switch, and mn_pull's gate oxide sees more than its rating (see Circuit). No row covers it.
 - Both delay hand checks are listed misses (see Hand checks).
