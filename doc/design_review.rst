@@ -219,5 +219,5 @@ Faults found in drawn blocks after their sign-off runs, each with its fix and th
      - rcd_load ran 360 um beside rcd_tail to the joining columns, 44 fF between them; the delay read 1.12 us at ss_cold. Both nets now run straight up into the detector.
      - rcd_delay_tile, x_ss_cold_rcd_delay, rcd_ramp
    * - sice_bias, SKY130
-     - After 1 or 2 us at 0 V at ss_cold the reference stayed off: mp_hold (0.42/2 um) left hold at 1.10 V, too low for mp_detect to lift reset. mp_hold and mp_detect are now shorter, mp_detect wider.
+     - After 1 or 2 us at 0 V at ss_cold the reference stayed off: mp_hold (0.42/2 um) charged hold too little for mp_detect to lift reset in time. mp_hold and mp_detect are now shorter, mp_detect wider.
      - restart, x_ss_cold_restart

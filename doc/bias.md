@@ -124,7 +124,7 @@ Every row holds at every crossing, and the reference starts from zero current at
 
 The start-up was also run over mismatch on SKY130, outside CI: the same SKY130 command gave every one of the 40 samples a start, in 5.6 to 7.1 us at ff_hot_low, ff_rhigh and ss_rlow and in 8.4 to 9.5 us at ss_cold. The bench goes straight to gmin stepping for its operating point (which sets its target current), because ngspice's first Newton steps overflowed in the poly resistor's voltage term in one ff_cold sample of an earlier run.
 
-The restart row was run at the crossings with `signoff sim signoff/sice_tile_KIT.toml restart --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow --samples 0` on 2026-12-22, with the bench's four interruptions. The SKY130 figure at ss_cold is that of the row x_ss_cold_restart in the run of the Results section, and the other SKY130 crossings ran with `--corner ff_hot_low,ff_rhigh,ss_rlow` on the same layout.
+The restart row was run at the crossings on 2026-12-22, with the bench's four interruptions. On SG13G2 the run was `signoff sim signoff/sice_tile_sg13g2.toml restart --corner ss_cold,ff_hot_low,ff_rhigh,ss_rlow,tt,ss_hot,ff_cold --samples 0`, whose figures at its own corners are those of Results. On SKY130 the figure at ss_cold is that of the row x_ss_cold_restart in the run of Results, and the other crossings ran with `signoff sim signoff/sice_tile_sky130.toml restart --corner ff_hot_low,ff_rhigh,ss_rlow --samples 0` on the same layout.
 
 | Kit | ss_cold | ff_hot_low | ff_rhigh | ss_rlow | sense as the supply returns |
 |---|---|---|---|---|---|
